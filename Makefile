@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# Makefile    Builds, tests and signs off the mixer
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables gain test pytest signoff pending if2m clean
+
+all: tables
+
+# gm/ID tables and their plot, from ngspice sweeps
+tables:
+	$(PYTHON) sizing/gmid.py --out sizing/tables --plot doc/plots/gmid.png
+
+# main job: the gain bench at typical
+gain:
+	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt
+
+# the project's tests, then sign-off of every configuration; the open
+# items are printed whatever the verdict
+test: pytest
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests sizing
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# true 2 MHz IF against the zero-IF bench, recorded (not in CI)
+if2m:
+	$(SIGNOFF) sim signoff/mixer.toml if2m --corner tt | tee doc/runs/if2m_tt.txt
+
+clean:
+	rm -rf build

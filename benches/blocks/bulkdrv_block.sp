@@ -1,0 +1,103 @@
+bulkdrv block bench: well phase, swing and forward voltage
+* ---------------------------------------------------------------------------
+* bulkdrv_block.sp    Bulk drivers on the quad, 2.44 GHz and 10 MHz
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param lo_cm=1.15
+.param f_lo=2.44e9
+.temp 27
+
+.include ip/quad.sp
+.include ip/bulkdrv.sp
+
+* supplies
+vdd   vdd 0     {vdd}
+vdrv  vdd vddbd dc 0
+ven   en_s 0    {vdd}
+ren   en_s en   1k
+
+* LO, 50 ohm per side
+vlop  lop_s 0 sin({lo_cm} 0.1 {f_lo} 0 0 0)
+vlon  lon_s 0 sin({lo_cm} 0.1 {f_lo} 0 0 180)
+rlop  lop_s lo_p 50
+rlon  lon_s lo_n 50
+
+* transconductor drains
+isp   d_p 0 dc 0.5m
+isn   d_n 0 dc 0.5m
+* estimated drain capacitance of the transconductor pair
+cgm_p d_p 0 40f
+cgm_n d_n 0 40f
+
+* mixer loads
+xrlp  vdd out_p 0 sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrln  vdd out_n 0 sky130_fd_pr__res_high_po w=2.85 l=9.5
+
+* device under test
+xbd_p lo_p pw_p d_p d_n en vddbd 0 bulkdrv
+xbd_n lo_n pw_n d_p d_n en vddbd 0 bulkdrv
+xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vdd 0 quad
+
+.control
+set num_threads=1
+save lo_p pw_p pw_n d_p d_n xbd_p.o2 vdrv#branch out_p out_n
+let pi2 = 2*3.14159265358979
+let fl = 2.44e9
+let per = 1/fl
+let vf_worst = -1
+
+* 2.44 GHz at 400 and 600 mVpp differential
+foreach amp 0.1 0.15
+  alter @vlop[sin] = [ 1.15 $amp 2.44e9 0 0 0 ]
+  alter @vlon[sin] = [ 1.15 $amp 2.44e9 0 0 180 ]
+  tran 2p 41n 0 4p
+  linearize lo_p pw_p pw_n d_p d_n vdrv#branch
+  let tend = time[length(time)-1]
+  let win = time gt (tend - 10*per)
+  let nwin = mean(win)
+  let cw = win*cos(pi2*fl*time)
+  let sw = win*sin(pi2*fl*time)
+  let lo_re = 2*mean(v(lo_p)*cw)/nwin
+  let lo_im = -2*mean(v(lo_p)*sw)/nwin
+  let pw_re = 2*mean(v(pw_p)*cw)/nwin
+  let pw_im = -2*mean(v(pw_p)*sw)/nwin
+  let dphi = (atan(pw_im/pw_re) + pi2/2*(pw_re lt 0)) - (atan(lo_im/lo_re) + pi2/2*(lo_re lt 0))
+  let dphi_deg = dphi*360/pi2
+  let dphi_deg = dphi_deg - 360*(dphi_deg gt 180) + 360*(dphi_deg le -180)
+  let half = sqrt(pw_re^2 + pw_im^2)
+  let smin = (v(d_p) + v(d_n))/2 - abs(v(d_p) - v(d_n))/2
+  let vf = vecmax(win*(v(pw_p) - smin) + (win - 1)*10)
+  let vfn = vecmax(win*(v(pw_n) - smin) + (win - 1)*10)
+  let vf = vf*(vf ge vfn) + vfn*(vfn gt vf)
+  let idrv = 1e6*mean(win*i(vdrv))/nwin
+  let vf_worst = vf*(vf ge vf_worst) + vf_worst*(vf_worst gt vf)
+  let mvpp = 4000*$amp
+  echo "lo_mvpp = $&mvpp"
+  echo "phase_err_deg_$&mvpp = $&dphi_deg"
+  echo "well_half_swing_$&mvpp = $&half"
+  echo "vfwd_max_$&mvpp = $&vf"
+  echo "drv_current_ua_$&mvpp = $&idrv"
+end
+
+* 10 MHz self-test LO at 600 mVpp
+alter @vlop[sin] = [ 1.15 0.15 10e6 0 0 0 ]
+alter @vlon[sin] = [ 1.15 0.15 10e6 0 0 180 ]
+tran 50p 300n 0 50p
+let win = time gt 200n
+let o2 = v(xbd_p.o2)
+let o2max = vecmax(win*o2 + (win - 1)*10)
+let o2min = -vecmax(-win*o2 + (win - 1)*10)
+let swing = o2max - o2min
+let smin = (v(d_p) + v(d_n))/2 - abs(v(d_p) - v(d_n))/2
+let vf = vecmax(win*(v(pw_p) - smin) + (win - 1)*10)
+let vfn = vecmax(win*(v(pw_n) - smin) + (win - 1)*10)
+let vf = vf*(vf ge vfn) + vfn*(vfn gt vf)
+echo "swing_10m = $&swing"
+echo "vfwd_max_10m = $&vf"
+let vf_worst = vf*(vf ge vf_worst) + vf_worst*(vf_worst gt vf)
+echo "vfwd_max = $&vf_worst"
+.endc
+
+.end

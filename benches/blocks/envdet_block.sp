@@ -1,0 +1,218 @@
+envdet block bench, detector and comparator
+* ---------------------------------------------------------------------------
+* envdet_block.sp    Envelope detector and comparator block bench
+* ---------------------------------------------------------------------------
+* Run from the project root. Raw files go to /tmp/envdet.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+
+* The comparator resolves 1 mV only with tolerances tighter than the
+* defaults, which let it decide on numerical error.
+.options reltol=1e-4 vntol=1e-7
+
+.include ip/envdet.sp
+.include ip/strongarm.sp
+
+* tone: amplitude per side, frequency, start
+.param amp=0.1 ftone=1meg ton=1u
+.param ithr=1u
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+vdd   vdd  0 {vdd}
+vcmp  vdd  vddc 0
+iref  vdd  vbn 100u
+xmb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+ith   0 ith {ithr}
+
+* ---------------------------------------------------------------------------
+* Buffered IF, follower output impedance and IF loads
+* ---------------------------------------------------------------------------
+vsp sp 0 dc 0.55 sin(0.55 {amp}  {ftone} {ton})
+vsn sn 0 dc 0.55 sin(0.55 {-amp} {ftone} {ton})
+rsp sp if_p 200
+rsn sn if_n 200
+cip if_p 0 1p
+cin if_n 0 1p
+rlp if_p 0 10k
+rln if_n 0 10k
+
+* ---------------------------------------------------------------------------
+* Comparator clock, 4 MHz from 1 kohm, strobes from 10 us
+* ---------------------------------------------------------------------------
+vclk clks 0 pulse(0 {vdd} 10u 1n 1n 124n 250n)
+rclk clks clk 1k
+
+xdet if_p if_n ith det_p det_n vbn vdd 0 envdet
+xcmp det_p det_n clk q vddc 0 strongarm
+* sequencer input
+cq q 0 10f
+
+* defined latch start, q low
+.ic v(q)=0 v(xcmp.qb)={vdd}
+
+.control
+set num_threads=1
+save det_p det_n q vdd i(vcmp) i(vdd) xdet.srect
+
+* nominal converted level per side at typical gain, V
+let anom = 0.16
+let alow = anom/3.1623
+let a11 = anom*1.5668
+* results, kept in the constant plot across runs
+let fig = vector(16)
+
+* ---------------------------------------------------------------------------
+* Threshold sweep at 1 MHz, amplitude per side in V
+* ---------------------------------------------------------------------------
+let alist = vector(10)
+let alist[0] = 0.02
+let alist[1] = 0.028
+let alist[2] = 0.04
+let alist[3] = 0.05
+let alist[4] = 0.063
+let alist[5] = 0.08
+let alist[6] = 0.1
+let alist[7] = 0.126
+let alist[8] = 0.158
+let alist[9] = 0.2
+let dlist = vector(10)
+let k = 0
+while k < 10
+  let a = alist[k]
+  alterparam amp = $&a
+  reset
+  tran 2n 9u 0 10n
+  let ddv = v(det_p) - v(det_n)
+  meas tran dd avg ddv from=7u to=9u
+  let dlist[k] = dd
+  let amv = a*1000
+  let dmv = dd*1000
+  echo "sweep amp_mv $&amv det_diff_mv $&dmv"
+  let k = k + 1
+end
+
+let k = 1
+while k < 10
+  if dlist[k-1] < 0
+    if dlist[k] >= 0
+      let fig[0] = alist[k-1] + (alist[k]-alist[k-1])*(0-dlist[k-1])/(dlist[k]-dlist[k-1])
+    end
+  end
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------------------
+* Nominal level, then 10 dB below, comparator strobed from 10 us
+* ---------------------------------------------------------------------------
+alterparam amp = $&anom
+reset
+tran 2n 14u 0 10n
+let ddv = v(det_p) - v(det_n)
+meas tran ddnom avg ddv from=12u to=14u
+meas tran qnom find v(q) at=13.9u
+meas tran dp0 avg v(det_p) from=0.5u to=1u
+meas tran dp1 avg v(det_p) from=8u to=10u
+let dp90 = dp0 + 0.9*(dp1 - dp0)
+let dp98 = dp0 + 0.98*(dp1 - dp0)
+meas tran t90 when v(det_p)=$&dp90 rise=1
+meas tran t98 when v(det_p)=$&dp98 rise=1
+meas tran ileak avg i(vcmp) from=2u to=9.9u
+meas tran itot avg i(vdd) from=2u to=9.9u
+meas tran icmp avg i(vcmp) from=10u to=14u
+meas tran vsr_min min v(xdet.srect) from=1u to=14u
+meas tran rip_hold pp ddv from=8u to=10u
+meas tran rip_strobed pp ddv from=12u to=14u
+let vs = v(vdd)
+let fig[1] = ddnom
+let fig[2] = qnom/vs[0]
+let fig[3] = t90
+let fig[4] = t98
+let fig[5] = ileak
+let fig[6] = itot*vs[0]
+let fig[7] = icmp
+let fig[8] = vsr_min
+let fig[13] = rip_hold
+let fig[14] = rip_strobed
+
+alterparam amp = $&alow
+reset
+tran 2n 14u 0 10n
+let ddv = v(det_p) - v(det_n)
+meas tran ddlow avg ddv from=12u to=14u
+meas tran qlow find v(q) at=13.9u
+let vs = v(vdd)
+let fig[9] = ddlow
+let fig[10] = qlow/vs[0]
+
+* ---------------------------------------------------------------------------
+* Unconverted tone, 11 MHz at 3.9 dB over the nominal level
+* ---------------------------------------------------------------------------
+alterparam amp = $&a11
+alterparam ftone = 11meg
+reset
+tran 1n 14u 0 10n
+let ddv = v(det_p) - v(det_n)
+meas tran dd11 avg ddv from=12u to=14u
+meas tran q11 find v(q) at=13.9u
+let vs = v(vdd)
+let fig[11] = dd11
+let fig[12] = q11/vs[0]
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+* 11 MHz level as the 1 MHz amplitude that gives the same det_diff,
+* clamped to the lowest sweep point, so the margin is then a lower bound
+let fig[15] = alist[0]
+let k = 1
+while k < 10
+  if dlist[k-1] < fig[11]
+    if dlist[k] >= fig[11]
+      let fig[15] = alist[k-1] + (alist[k]-alist[k-1])*(fig[11]-dlist[k-1])/(dlist[k]-dlist[k-1])
+    end
+  end
+  let k = k + 1
+end
+let margin_11m_db = 20*log10(fig[0]/fig[15])
+let det_diff_nom_mv = fig[1]*1000
+let det_diff_low_mv = fig[9]*1000
+let det_diff_11m_mv = fig[11]*1000
+let q_nom = fig[2]
+let q_low = fig[10]
+let q_11m = fig[12]
+let threshold_amp_mv = fig[0]*1000
+let threshold_below_nom_db = 20*log10(anom/fig[0])
+let settle90_us = (fig[3] - 1e-6)*1e6
+let settle98_us = (fig[4] - 1e-6)*1e6
+let icmp_idle_na = fig[5]*1e9
+let icmp_strobed_ua = fig[7]*1e6
+let ripple_hold_mv = fig[13]*1000
+let ripple_strobed_mv = fig[14]*1000
+let power_det_uw = -fig[6]*1e6
+let srect_min_v = fig[8]
+let anom_mv = anom*1000
+echo "anom_mv = $&anom_mv"
+echo "det_diff_nom_mv = $&det_diff_nom_mv"
+echo "det_diff_low_mv = $&det_diff_low_mv"
+echo "threshold_amp_mv = $&threshold_amp_mv"
+echo "threshold_below_nom_db = $&threshold_below_nom_db"
+echo "q_nom = $&q_nom"
+echo "q_low = $&q_low"
+echo "det_diff_11m_mv = $&det_diff_11m_mv"
+echo "q_11m = $&q_11m"
+echo "margin_11m_db = $&margin_11m_db"
+echo "settle90_us = $&settle90_us"
+echo "settle98_us = $&settle98_us"
+echo "ripple_hold_mv = $&ripple_hold_mv"
+echo "ripple_strobed_mv = $&ripple_strobed_mv"
+echo "icmp_idle_na = $&icmp_idle_na"
+echo "icmp_strobed_ua = $&icmp_strobed_ua"
+echo "power_det_uw = $&power_det_uw"
+echo "srect_min_v = $&srect_min_v"
+.endc
+.end

@@ -1,0 +1,54 @@
+* ---------------------------------------------------------------------------
+* fixture.sp    Sources, L-section and IF loads around the mixer
+* ---------------------------------------------------------------------------
+* Included by every whole-mixer deck. A deck sets its own conditions with
+* .param lines after this file, since the last .param of a name wins.
+
+* default conditions
+.param i_ref=100u i_th=10u
+.param f_lo=2.44e9 lo_vpp=0.6 lo_cm=1.25 lo_delay=0
+.param f_rf=2.44e9 rf_emf=0 rf_phase=0
+.param bulk_a=1 bulk_b=1 t_toggle=1
+.param clk_v=0 clk_delay=0 f_clk=4e6
+.param ramp=0 t_ramp=1n
+
+* L-section, Q of 10 at 2.44 GHz
+.param l_sec=2.9n r_sec={2*3.14159265*2.44e9*l_sec/10} c_sec=1.1p
+
+* supply and bench currents
+vdd   vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd})
+iref  vdd iref pwl(0 {(1-ramp)*i_ref} {t_ramp} {i_ref})
+ith   vdd ith {i_th}
+
+* LO, 50 ohm per side
+vlo_p lo_p_s 0 sin({lo_cm} {lo_vpp/4} {f_lo} {lo_delay} 0 0)
+vlo_n lo_n_s 0 sin({lo_cm} {lo_vpp/4} {f_lo} {lo_delay} 0 180)
+rlo_p lo_p_s lo_p 50
+rlo_n lo_n_s lo_n 50
+
+* RF port, two antiphase halves of 25 ohm
+vrf_p rf_p_s 0 sin(0 {rf_emf} {f_rf} {lo_delay} 0 {rf_phase})
+vrf_n rf_n_s 0 sin(0 {rf_emf} {f_rf} {lo_delay} 0 {180+rf_phase})
+rrf_p rf_p_s rf_p_r 25
+rrf_n rf_n_s rf_n_r 25
+lsec_p rf_p_r rf_p_l {l_sec}
+lsec_n rf_n_r rf_n_l {l_sec}
+rsec_p rf_p_l rf_p {r_sec}
+rsec_n rf_n_l rf_n {r_sec}
+csec_p rf_p 0 {c_sec}
+csec_n rf_n 0 {c_sec}
+
+* bulk_en steps from bulk_a to bulk_b at t_toggle; the clock idles at 0
+* unless clk_v is set through their source resistance
+vben  ben_s 0 pwl(0 {bulk_a*vdd} {t_toggle} {bulk_a*vdd} {t_toggle+1n} {bulk_b*vdd})
+rben  ben_s bulk_en 1k
+vclk  clk_s 0 pulse(0 {clk_v} {clk_delay} 1n 1n {0.5/f_clk-1n} {1/f_clk})
+rclk  clk_s cmp_clk 1k
+
+xdut rf_p rf_n lo_p lo_n if_p if_n iref bulk_en ith cmp_clk cmp_q vdd 0 mixer
+
+* IF load
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+rif_p if_p 0 10k
+rif_n if_n 0 10k

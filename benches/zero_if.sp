@@ -1,0 +1,85 @@
+* ---------------------------------------------------------------------------
+* zero_if.sp    Zero-IF gain runs shared by the gain decks
+* ---------------------------------------------------------------------------
+* For each bulk setting in $bulk_list: RF at phase 0, at 90 degrees and off,
+* one transient each. Leaves gain_db_on or gain_db_off, the gate amplitude
+* and, with the drive on, the well phase error against lo_p.
+
+.control
+set num_threads=1
+save v(if_p) v(if_n) v(lo_p) v(xdut.xcore.xgm.g_p) v(xdut.xcore.xgm.g_n) v(xdut.xcore.pw_p)
+
+* windows after five well time constants and the IF filter
+let t_settle = 40e-9
+let t_end = t_settle + 150/2.44e9
+let t_mid = (t_settle + t_end)/2
+let window = t_end - t_settle
+let w_lo = 2*pi*2.44e9
+
+foreach bulk $bulk_list
+  alterparam bulk_a=$bulk
+  alterparam bulk_b=$bulk
+  foreach run 0 90 180
+    if $run = 180
+      alterparam rf_emf=0
+    else
+      alterparam rf_emf=3.3m
+      alterparam rf_phase=$run
+    end
+    reset
+    tran 4p $&t_end 0 4p
+
+    * IF shift and gate phasor
+    let vif = v(if_p) - v(if_n)
+    let vgate = v(xdut.xcore.xgm.g_p) - v(xdut.xcore.xgm.g_n)
+    let gate_c = vgate*cos(w_lo*time)
+    let gate_s = vgate*sin(w_lo*time)
+    meas tran dc avg vif from=$&t_settle to=$&t_end
+    meas tran gate_ci integ gate_c from=$&t_settle to=$&t_end
+    meas tran gate_si integ gate_s from=$&t_settle to=$&t_end
+    set dc_$run = "$&dc"
+    set gc_$run = "$&gate_ci"
+    set gs_$run = "$&gate_si"
+
+    * well settled and in phase
+    meas tran well_first avg v(xdut.xcore.pw_p) from=$&t_settle to=$&t_mid
+    meas tran well_second avg v(xdut.xcore.pw_p) from=$&t_mid to=$&t_end
+    let drift = abs(well_second - well_first)
+    set drift_$run = "$&drift"
+    let well_c = v(xdut.xcore.pw_p)*cos(w_lo*time)
+    let well_s = v(xdut.xcore.pw_p)*sin(w_lo*time)
+    let lo_c = v(lo_p)*cos(w_lo*time)
+    let lo_s = v(lo_p)*sin(w_lo*time)
+    meas tran well_ci integ well_c from=$&t_settle to=$&t_end
+    meas tran well_si integ well_s from=$&t_settle to=$&t_end
+    meas tran lo_ci integ lo_c from=$&t_settle to=$&t_end
+    meas tran lo_si integ lo_s from=$&t_settle to=$&t_end
+    set wphase_$run = "$&well_ci $&well_si $&lo_ci $&lo_si"
+  end
+
+  * gain from the two quadrature parts
+  let i_part = $dc_0 - $dc_180
+  let q_part = $dc_90 - $dc_180
+  let amp_0 = 2/window*sqrt(($gc_0 - $gc_180)^2 + ($gs_0 - $gs_180)^2)
+  let amp_90 = 2/window*sqrt(($gc_90 - $gc_180)^2 + ($gs_90 - $gs_180)^2)
+  let gate_amp = (amp_0 + amp_90)/2
+  let gain = sqrt(i_part^2 + q_part^2)/gate_amp
+  let drift_mv = 1e3*max(max($drift_0, $drift_90), $drift_180)
+  let well_parts = ( $wphase_180 )
+  let well_amp = 2/window*sqrt(well_parts[0]^2 + well_parts[1]^2)
+  let well_phase = 180/pi*(atan2(well_parts[1], well_parts[0]) - atan2(well_parts[3], well_parts[2]))
+  if $bulk = 1
+    let gain_db_on = db(gain)
+    let gate_amp_on_mv = 1e3*gate_amp
+    let offset_on_mv = 1e3*$dc_180
+    let well_drift_on_mv = drift_mv
+    let well_swing_mv = 1e3*well_amp
+    let well_phase_err_deg = well_phase - 360*floor((well_phase + 180)/360)
+  else
+    let gain_db_off = db(gain)
+    let gate_amp_off_mv = 1e3*gate_amp
+    let offset_off_mv = 1e3*$dc_180
+    let well_drift_off_mv = drift_mv
+  end
+end
+.endc

@@ -1,0 +1,19 @@
+* ---------------------------------------------------------------------------
+* core.sp    Transconductor, quad and both bulk drivers
+* ---------------------------------------------------------------------------
+* The drawn cell. Each p-well is driven by the driver of its own LO phase.
+
+.include gm.sp
+.include quad.sp
+.include bulkdrv.sp
+
+.subckt core rf_p rf_n lo_p lo_n out_p out_n iref vbn bulk_en vdd vss
+
+xgm   rf_p rf_n d_p d_n iref vbn vdd vss gm
+xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vdd vss quad
+
+* well drivers
+xbd_p lo_p pw_p d_p d_n bulk_en vdd vss bulkdrv
+xbd_n lo_n pw_n d_p d_n bulk_en vdd vss bulkdrv
+
+.ends core

@@ -1,0 +1,117 @@
+* ---------------------------------------------------------------------------
+* envdet.sp    Full-wave envelope detector with replica threshold
+* ---------------------------------------------------------------------------
+* The IF is AC-coupled and re-biased at vbd near 0.72 vdd, because nfet
+* followers on the 0.55 V IF level would leave their sinks no headroom.
+* ith flows through rth from gref to vbd, so the replica gates sit ith*rth
+* above the signal gates. rth is res_high_po of the IF load width, so its
+* corner tracks the conversion gain.
+
+.subckt envdet if_p if_n ith det_p det_n vbn vdd vss
+
+* ---------------------------------------------------------------------------
+* IF low-pass, first pole
+* ---------------------------------------------------------------------------
+* 10 kohm with 1.16 pF across and the coupling bottom plates
+xr1p if_p f1p vss sky130_fd_pr__res_high_po w=2 l=60.27
+xr1n if_n f1n vss sky130_fd_pr__res_high_po w=2 l=60.27
+* antiparallel so each side carries half the bottom plate
+xc1a f1p f1n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1b f1n f1p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* ---------------------------------------------------------------------------
+* AC coupling and re-bias
+* ---------------------------------------------------------------------------
+* 8.2 pF into 400 kohm: high-pass corner near 50 kHz
+xcacp1 gp f1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcacp2 gp f1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcacp3 gp f1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcacp4 gp f1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcacn1 gn f1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcacn2 gn f1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcacn3 gn f1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcacn4 gn f1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrbp gp vbd vss sky130_fd_pr__res_high_po w=0.5 l=597.39
+xrbn gn vbd vss sky130_fd_pr__res_high_po w=0.5 l=597.39
+
+* ---------------------------------------------------------------------------
+* IF low-pass, second and third poles
+* ---------------------------------------------------------------------------
+* 60 kohm sections with 0.2 pF across. The three poles lose 1.1 dB at 1 MHz
+* and 24 dB at 11 MHz against 300 kHz (AC run, tt).
+xr2p gp f2p vss sky130_fd_pr__res_high_po w=1 l=183.26
+xr2n gn f2n vss sky130_fd_pr__res_high_po w=1 l=183.26
+xc2a f2p f2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2b f2n f2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xr3p f2p f3p vss sky130_fd_pr__res_high_po w=1 l=183.26
+xr3n f2n f3n vss sky130_fd_pr__res_high_po w=1 l=183.26
+xc3a f3p f3n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc3b f3n f3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* ---------------------------------------------------------------------------
+* Detector bias and threshold
+* ---------------------------------------------------------------------------
+* divider 20k over 50k: vbd = 0.71 vdd, 26 uA at 1.8 V
+xrtop vdd vbd vss sky130_fd_pr__res_high_po w=1 l=60.31
+xrbot vbd vss vss sky130_fd_pr__res_high_po w=1 l=152.52
+xcbd1 vbd vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* threshold resistor, 16.5 kohm at the load width; the replica gates are the ith pin
+xrth ith vbd vss sky130_fd_pr__res_high_po w=2 l=100.25
+xcref ith vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ---------------------------------------------------------------------------
+* Rectifier and replica
+* ---------------------------------------------------------------------------
+* followers W 20 L 1 at 20 uA per pair: weak inversion, sigma(dVt) near 0.5 mV
+xmsa vdd f3p srect vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmsb vdd f3n srect vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmra vdd ith sref vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmrb vdd ith sref vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* sinks, 20 uA each
+xmks srect vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkr sref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------------------
+* Averaging filter, two poles of 0.4 us
+* ---------------------------------------------------------------------------
+xrqp1 srect mp vss sky130_fd_pr__res_high_po w=0.5 l=298.17
+xcqp1 mp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrqp2 mp det_p vss sky130_fd_pr__res_high_po w=0.5 l=148.56
+xcqp2 det_p vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcqp3 det_p vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+xrqn1 sref mn vss sky130_fd_pr__res_high_po w=0.5 l=298.17
+xcqn1 mn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrqn2 mn det_n vss sky130_fd_pr__res_high_po w=0.5 l=148.56
+xcqn2 det_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcqn3 det_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads, MIM bottom plates included
+* ---------------------------------------------------------------------------
+cw_f1p  f1p   vss 870f
+cw_f1n  f1n   vss 870f
+cw_f2p  f2p   vss 15f
+cw_f2n  f2n   vss 15f
+cw_f3p  f3p   vss 25f
+cw_f3n  f3n   vss 25f
+cw_gp   gp    vss 10f
+cw_gn   gn    vss 10f
+cw_sr   srect vss 10f
+cw_sf   sref  vss 10f
+cw_ith  ith   vss 85f
+cw_vbd  vbd   vss 210f
+cw_mp   mp    vss 210f
+cw_mn   mn    vss 210f
+cw_dp   det_p vss 415f
+cw_dn   det_n vss 415f
+
+.ends envdet

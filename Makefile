@@ -40,7 +40,8 @@ pending:
 
 # true 2 MHz IF against the zero-IF bench, recorded (not in CI)
 if2m:
-	$(SIGNOFF) sim signoff/mixer.toml if2m --corner tt | tee doc/runs/if2m_tt.txt
+	mkdir -p doc/runs
+	$(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m | tee doc/runs/if2m_tt.txt
 
 clean:
 	rm -rf build

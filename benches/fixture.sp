@@ -5,11 +5,11 @@
 * .param lines after this file, since the last .param of a name wins.
 
 * default conditions
-.param i_ref=100u i_th=10u
-.param f_lo=2.44e9 lo_vpp=0.6 lo_cm=1.25 lo_delay=0
-.param f_rf=2.44e9 rf_emf=0 rf_phase=0
+.param i_ref=100u i_th=1u
+.param f_lo=2.44e9 lo_vpp=0.6 lo_cm=1.25 lo_delay=0 lo_skew=0
+.param f_rf=2.44e9 rf_emf=0 rf_phase=0 rf_stop=1
 .param bulk_a=1 bulk_b=1 t_toggle=1
-.param clk_v=0 clk_delay=0 f_clk=4e6
+.param clk_v=0 f_clk=4e6 n_clk=4 clk_delay=0 clk_delay2=1
 .param ramp=0 t_ramp=1n
 
 * L-section, Q of 10 at 2.44 GHz
@@ -20,15 +20,17 @@ vdd   vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd})
 iref  vdd iref pwl(0 {(1-ramp)*i_ref} {t_ramp} {i_ref})
 ith   vdd ith {i_th}
 
-* LO, 50 ohm per side
-vlo_p lo_p_s 0 sin({lo_cm} {lo_vpp/4} {f_lo} {lo_delay} 0 0)
-vlo_n lo_n_s 0 sin({lo_cm} {lo_vpp/4} {f_lo} {lo_delay} 0 180)
+* LO, 50 ohm per side; lo_skew holds it steered towards lo_p
+vlo_p lo_p_s 0 sin({lo_cm+lo_skew} {lo_vpp/4} {f_lo} {lo_delay} 0 0)
+vlo_n lo_n_s 0 sin({lo_cm-lo_skew} {lo_vpp/4} {f_lo} {lo_delay} 0 180)
 rlo_p lo_p_s lo_p 50
 rlo_n lo_n_s lo_n 50
 
 * RF port, two antiphase halves of 25 ohm
-vrf_p rf_p_s 0 sin(0 {rf_emf} {f_rf} {lo_delay} 0 {rf_phase})
-vrf_n rf_n_s 0 sin(0 {rf_emf} {f_rf} {lo_delay} 0 {180+rf_phase})
+* The generator is gated off at rf_stop; a whole number of tone periods
+* there keeps the step free of a jump.
+brf_p rf_p_s 0 v = {rf_emf}*sin({2*pi*f_rf}*(time-{lo_delay}) + {rf_phase*pi/180})*(time >= {lo_delay})*(time < {rf_stop})
+brf_n rf_n_s 0 v = -{rf_emf}*sin({2*pi*f_rf}*(time-{lo_delay}) + {rf_phase*pi/180})*(time >= {lo_delay})*(time < {rf_stop})
 rrf_p rf_p_s rf_p_r 25
 rrf_n rf_n_s rf_n_r 25
 lsec_p rf_p_r rf_p_l {l_sec}
@@ -38,11 +40,13 @@ rsec_n rf_n_l rf_n {r_sec}
 csec_p rf_p 0 {c_sec}
 csec_n rf_n 0 {c_sec}
 
-* bulk_en steps from bulk_a to bulk_b at t_toggle; the clock idles at 0
-* unless clk_v is set through their source resistance
+* bulk_en steps from bulk_a to bulk_b at t_toggle, through its source
+* resistance. The comparator clock idles at 0 unless clk_v is set; it then
+* gives two bursts of n_clk strobes, from clk_delay and from clk_delay2.
 vben  ben_s 0 pwl(0 {bulk_a*vdd} {t_toggle} {bulk_a*vdd} {t_toggle+1n} {bulk_b*vdd})
 rben  ben_s bulk_en 1k
-vclk  clk_s 0 pulse(0 {clk_v} {clk_delay} 1n 1n {0.5/f_clk-1n} {1/f_clk})
+vclk  clk_s clk_m pulse(0 {clk_v} {clk_delay} 1n 1n {0.5/f_clk-1n} {1/f_clk} {n_clk})
+vclk2 clk_m 0 pulse(0 {clk_v} {clk_delay2} 1n 1n {0.5/f_clk-1n} {1/f_clk} {n_clk})
 rclk  clk_s cmp_clk 1k
 
 xdut rf_p rf_n lo_p lo_n if_p if_n iref bulk_en ith cmp_clk cmp_q vdd 0 mixer

@@ -15,11 +15,13 @@
 .control
 set num_threads=1
 save v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(xdut.xcore.d_p) v(xdut.xcore.d_n) i(vdd)
++ v(xdut.xcore.xbd_p.o2)
 
 * RF at -20 dBm is 63 mV of differential EMF amplitude, 31.6 mV a half
 let vfwd_max = -1
 let idd_10m = 0
 let well_pp_10m = 0
+let drv_swing_10m_mv = 0
 
 * cases: 400 and 600 mVpp with RF, LO start, bulk_en off and on, no LO,
 * the 10 MHz self-test LO
@@ -71,10 +73,12 @@ foreach n 1 2 3 4 5 6 7
   if $n = 7
     meas tran well_pp pp v(xdut.xcore.pw_p) from=100e-9 to=$&t_stop
     let well_pp_10m = 1e3*well_pp
+    meas tran drv_pp pp v(xdut.xcore.xbd_p.o2) from=100e-9 to=$&t_stop
+    let drv_swing_10m_mv = 1e3*drv_pp
     let idd_10m = idd_ma
   end
 end
 
-print vfwd_max well_pp_10m idd_10m
+print vfwd_max well_pp_10m drv_swing_10m_mv idd_10m
 .endc
 .end

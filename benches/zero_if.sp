@@ -54,7 +54,10 @@ foreach bulk $bulk_list
     meas tran well_si integ well_s from=$&t_settle to=$&t_end
     meas tran lo_ci integ lo_c from=$&t_settle to=$&t_end
     meas tran lo_si integ lo_s from=$&t_settle to=$&t_end
-    set wphase_$run = "$&well_ci $&well_si $&lo_ci $&lo_si"
+    set wci_$run = "$&well_ci"
+    set wsi_$run = "$&well_si"
+    set lci_$run = "$&lo_ci"
+    set lsi_$run = "$&lo_si"
   end
 
   * gain from the two quadrature parts
@@ -64,10 +67,21 @@ foreach bulk $bulk_list
   let amp_90 = 2/window*sqrt(($gc_90 - $gc_180)^2 + ($gs_90 - $gs_180)^2)
   let gate_amp = (amp_0 + amp_90)/2
   let gain = sqrt(i_part^2 + q_part^2)/gate_amp
-  let drift_mv = 1e3*max(max($drift_0, $drift_90), $drift_180)
-  let well_parts = ( $wphase_180 )
-  let well_amp = 2/window*sqrt(well_parts[0]^2 + well_parts[1]^2)
-  let well_phase = 180/pi*(atan2(well_parts[1], well_parts[0]) - atan2(well_parts[3], well_parts[2]))
+  let dr_a = $drift_0
+  let dr_b = $drift_90
+  let dr_c = $drift_180
+  let dr_ab = (dr_a + dr_b + abs(dr_a - dr_b))/2
+  let drift_mv = 1e3*(dr_ab + dr_c + abs(dr_ab - dr_c))/2
+  let w_c = $wci_180
+  let w_s = $wsi_180
+  let l_c = $lci_180
+  let l_s = $lsi_180
+  let well_amp = 2/window*sqrt(w_c^2 + w_s^2)
+  * phases by quadrant, since the control language has no atan2
+  let ph_well = atan(w_s/w_c) + pi*(w_c lt 0)
+  let ph_lo = atan(l_s/l_c) + pi*(l_c lt 0)
+  * the sine integral carries minus the phase, so lag prints negative
+  let well_phase = 180/pi*(ph_lo - ph_well)
   if $bulk = 1
     let gain_db_on = db(gain)
     let gate_amp_on_mv = 1e3*gate_amp

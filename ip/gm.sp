@@ -12,8 +12,10 @@
 xmref iref vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* bias filter, corner near 10 MHz
-xrvbn iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=10
+* diode tie, estimated 1 ohm of strap, and decoupling, 0.8 pF
+* No resistor between drain and gate: with the bench's current source it
+* made a second pole in the diode loop and left about 3 degrees of margin.
+rw_tie iref vbn 1
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * tail, ten reference units for 1.0 mA

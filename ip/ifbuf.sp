@@ -26,10 +26,18 @@ xmf_n vdd out_n if_n if_n sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * follower well junctions, drawn p-well 14 x 10 um, deep n-well 20 x 16 um
-xdpw_p if_p vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=140 perim=48
-xdpw_n if_n vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=140 perim=48
-xddn_p vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=320 perim=72
-xddn_n vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=320 perim=72
+* p-well junctions from the kit's model less its rs, ip/models/junctions.spice
+xdpw_p if_p dnw_p pw2dn_jn area=140 perim=48
+xdpw_n if_n dnw_n pw2dn_jn area=140 perim=48
+xddn_p vss dnw_p sky130_fd_pr__model__parasitic__diode_ps2dn area=320 perim=72
+xddn_n vss dnw_n sky130_fd_pr__model__parasitic__diode_ps2dn area=320 perim=72
+
+* deep n-well taps to vdd, estimated 50 ohm each
+* The kit's ps2dn model scales its series resistance down with area, to
+* picoohms here. Tied straight across the ideal supply it stalls every
+* transient that starts at rest, so each deep n-well ties through its tap.
+rdnw_p dnw_p vdd 50
+rdnw_n dnw_n vdd 50
 
 * follower sinks
 * 250 uA each, 2.5 times the reference; the 10 kohm IF load takes the

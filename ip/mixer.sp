@@ -2,6 +2,7 @@
 * mixer.sp    Top level of the mixer with its self-test path
 * ---------------------------------------------------------------------------
 
+.include models/junctions.spice
 .include core.sp
 .include ifbuf.sp
 .include envdet.sp

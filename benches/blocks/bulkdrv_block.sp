@@ -5,10 +5,11 @@ bulkdrv block bench: well phase, swing and forward voltage
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.param lo_cm=1.15
+.param lo_cm=1.25
 .param f_lo=2.44e9
 .temp 27
 
+.include ../../ip/models/junctions.spice
 .include ip/quad.sp
 .include ip/bulkdrv.sp
 
@@ -50,8 +51,8 @@ let vf_worst = -1
 
 * 2.44 GHz at 400 and 600 mVpp differential
 foreach amp 0.1 0.15
-  alter @vlop[sin] = [ 1.15 $amp 2.44e9 0 0 0 ]
-  alter @vlon[sin] = [ 1.15 $amp 2.44e9 0 0 180 ]
+  alter @vlop[sin] = [ 1.25 $amp 2.44e9 0 0 0 ]
+  alter @vlon[sin] = [ 1.25 $amp 2.44e9 0 0 180 ]
   tran 2p 41n 0 4p
   linearize lo_p pw_p pw_n d_p d_n vdrv#branch
   let tend = time[length(time)-1]
@@ -76,14 +77,16 @@ foreach amp 0.1 0.15
   let mvpp = 4000*$amp
   echo "lo_mvpp = $&mvpp"
   echo "phase_err_deg_$&mvpp = $&dphi_deg"
+  let dphi_abs = abs(dphi_deg)
+  echo "phase_err_abs_deg_$&mvpp = $&dphi_abs"
   echo "well_half_swing_$&mvpp = $&half"
   echo "vfwd_max_$&mvpp = $&vf"
   echo "drv_current_ua_$&mvpp = $&idrv"
 end
 
 * 10 MHz self-test LO at 600 mVpp
-alter @vlop[sin] = [ 1.15 0.15 10e6 0 0 0 ]
-alter @vlon[sin] = [ 1.15 0.15 10e6 0 0 180 ]
+alter @vlop[sin] = [ 1.25 0.15 10e6 0 0 0 ]
+alter @vlon[sin] = [ 1.25 0.15 10e6 0 0 180 ]
 tran 50p 300n 0 50p
 let win = time gt 200n
 let o2 = v(xbd_p.o2)

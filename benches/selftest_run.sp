@@ -1,0 +1,101 @@
+* ---------------------------------------------------------------------------
+* selftest_run.sp    One continuous on-then-off self-test transient per case
+* ---------------------------------------------------------------------------
+* Shared by the self-test decks. For each index in $st_index, $st_cases
+* names the case and the lists give the tone EMF per half, the LO skew, the
+* LO swing and the time the tone stops. The bulk drive is on until t_toggle and off
+* after it, as the sequencer runs it.
+*
+* Timing that the sequencer must give, in a 4 MHz strobe clock:
+*   tone and LO stable, then 28 periods (7 us) of settling, 4 strobes
+*   bulk_en low at 8 us, then 28 periods again, 4 strobes
+* A read passes when all four strobes give q high and fails when none does;
+* a split read is neither and counts against the case.
+
+.control
+set num_threads=1
+save v(if_p) v(if_n) v(cmp_q) v(xdut.det_p) v(xdut.det_n) v(vdd)
++ v(xdut.xcore.xgm.g_p) v(xdut.xcore.xgm.g_n)
+
+* timing, s
+let t_read1 = 7e-6
+let t_read2 = 15e-6
+let t_end = 16e-6
+let t_per = 0.25e-6
+* IF lock-in over one 1 MHz period, a whole number of LO and tone periods
+let w_if = 2*pi*1e6
+
+foreach n $st_index
+  set c = $st_cases[$n]
+  alterparam rf_emf = $st_emf[$n]
+  alterparam lo_skew = $st_skew[$n]
+  alterparam lo_vpp = $st_vpp[$n]
+  alterparam rf_stop = $st_stop[$n]
+  reset
+  tran 2n $&t_end 0 2n
+  meas tran vdd_level avg v(vdd) from=0 to=1e-6
+
+  let vif = v(if_p) - v(if_n)
+  let vgate = v(xdut.xcore.xgm.g_p) - v(xdut.xcore.xgm.g_n)
+  let ddet = v(xdut.det_p) - v(xdut.det_n)
+  let if_c = vif*cos(w_if*time)
+  let if_s = vif*sin(w_if*time)
+
+  foreach rd 1 2
+    if $rd = 1
+      let t_r = t_read1
+    else
+      let t_r = t_read2
+    end
+    let t_a = t_r - 1e-6
+
+    * analog levels before the strobes
+    meas tran det_mv avg ddet from=$&t_a to=$&t_r
+    meas tran ifc integ if_c from=$&t_a to=$&t_r
+    meas tran ifs integ if_s from=$&t_a to=$&t_r
+    meas tran gate_pp pp vgate from=$&t_a to=$&t_r
+    let if_amp = 2e3*sqrt(ifc^2 + ifs^2)/1e-6
+    let gate_amp = 1e3*gate_pp/2
+    let det_mv = 1e3*det_mv
+
+    * four strobes, q read just before each clock falls
+    let hits = 0
+    foreach s 0 1 2 3
+      let t_q = t_r + ($s + 0.45)*t_per
+      meas tran q_now find v(cmp_q) at=$&t_q
+      if q_now > vdd_level/2
+        let hits = hits + 1
+      end
+    end
+    echo "{$c}_det_diff_mv_{$rd} = $&det_mv"
+    echo "{$c}_if_amp_mv_{$rd} = $&if_amp"
+    echo "{$c}_gate_amp_mv_{$rd} = $&gate_amp"
+    echo "{$c}_hits_{$rd} = $&hits"
+    if $rd = 1
+      let hits_on = hits
+    else
+      let hits_off = hits
+    end
+  end
+
+  * read outcome: 1 pass, 0 fail, 0.5 split
+  let r_on = 0.5
+  if hits_on = 4
+    let r_on = 1
+  end
+  if hits_on = 0
+    let r_on = 0
+  end
+  let r_off = 0.5
+  if hits_off = 4
+    let r_off = 1
+  end
+  if hits_off = 0
+    let r_off = 0
+  end
+  echo "{$c}_pass_on = $&r_on"
+  echo "{$c}_pass_off = $&r_off"
+  set st_on_{$c} = "$&r_on"
+  set st_off_{$c} = "$&r_off"
+end
+.endc

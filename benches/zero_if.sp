@@ -82,18 +82,40 @@ foreach bulk $bulk_list
   let ph_lo = atan(l_s/l_c) + pi*(l_c lt 0)
   * the sine integral carries minus the phase, so lag prints negative
   let well_phase = 180/pi*(ph_lo - ph_well)
+  * figures kept as strings, since each run's vectors stay in its own plot
+  let g_db = db(gain)
+  let g_amp = 1e3*gate_amp
+  let g_off = 1e3*$dc_180
+  let w_amp = 1e3*well_amp
+  let w_err = well_phase - 360*floor((well_phase + 180)/360)
   if $bulk = 1
-    let gain_db_on = db(gain)
-    let gate_amp_on_mv = 1e3*gate_amp
-    let offset_on_mv = 1e3*$dc_180
-    let well_drift_on_mv = drift_mv
-    let well_swing_mv = 1e3*well_amp
-    let well_phase_err_deg = well_phase - 360*floor((well_phase + 180)/360)
+    set zif_gain_on = "$&g_db"
+    set zif_gate_on = "$&g_amp"
+    set zif_offset_on = "$&g_off"
+    set zif_drift_on = "$&drift_mv"
+    set zif_swing = "$&w_amp"
+    set zif_phase = "$&w_err"
   else
-    let gain_db_off = db(gain)
-    let gate_amp_off_mv = 1e3*gate_amp
-    let offset_off_mv = 1e3*$dc_180
-    let well_drift_off_mv = drift_mv
+    set zif_gain_off = "$&g_db"
+    set zif_gate_off = "$&g_amp"
+    set zif_offset_off = "$&g_off"
+    set zif_drift_off = "$&drift_mv"
   end
+end
+
+* figures as vectors of the last plot
+if $?zif_gain_on
+  let gain_db_on = $zif_gain_on
+  let gate_amp_on_mv = $zif_gate_on
+  let offset_on_mv = $zif_offset_on
+  let well_drift_on_mv = $zif_drift_on
+  let well_swing_mv = $zif_swing
+  let well_phase_err_deg = $zif_phase
+end
+if $?zif_gain_off
+  let gain_db_off = $zif_gain_off
+  let gate_amp_off_mv = $zif_gate_off
+  let offset_off_mv = $zif_offset_off
+  let well_drift_off_mv = $zif_drift_off
 end
 .endc

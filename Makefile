@@ -41,7 +41,8 @@ pending:
 # true 2 MHz IF against the zero-IF bench, recorded (not in CI)
 if2m:
 	mkdir -p doc/runs
-	$(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m | tee doc/runs/if2m_tt.txt
+	{ echo "# written by make if2m: signoff sim benches/design.toml if2m --corner tt, schematic"; \
+	  $(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m; } | tee doc/runs/if2m_tt.txt
 
 clean:
 	rm -rf build

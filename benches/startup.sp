@@ -5,7 +5,7 @@
 * Every node starts at 0 V. The bench reference current ramps with the
 * supply. settle.py reports when each bias node stays within 10 mV of its
 * final value, counted from the start of the ramp. The detector's coupling
-* nodes settle on a 3.3 us time constant, so the run is 20 us long.
+* nodes settle on a 3.3 us time constant, so the run is 30 us long.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -25,7 +25,7 @@ save v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
 + v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)
 + v(xdut.xcore.xbd_p.o1) v(xdut.xcore.xbd_p.o2) v(xdut.xcore.xbd_n.o2)
 + v(xdut.xenvdet.vbd) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn) v(xdut.det_p) v(xdut.det_n)
-tran 1n 20u 0 2n uic
+tran 1n 30u 0 2n uic
 wrdata startup.dat v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)

@@ -7,7 +7,6 @@ bulkdrv block bench: well phase, swing and forward voltage
 .param vdd=1.8
 .param lo_cm=1.25
 .param f_lo=2.44e9
-.temp 27
 
 .include ../../ip/models/junctions.spice
 .include ip/quad.sp

@@ -6,7 +6,6 @@ envdet block bench, detector and comparator
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 
 * The comparator resolves 1 mV only with tolerances tighter than the
 * defaults, which let it decide on numerical error.

@@ -5,7 +5,6 @@ ifbuf block bench: loads, IF filter and followers
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .include ../../ip/models/junctions.spice
 .include ip/ifbuf.sp
 

@@ -64,7 +64,9 @@ The nine findings of the plan's review are listed in this table.
      - Half swing near 0.15 V at tt, a MIM pad so the coupling is a ratio of
        MIMs, RF at -20 dBm in the bench.
      - wellbias cases 1 and 2 (400 and 600 mVpp with RF at -20 dBm at the
-       LO frequency), at every corner. The crossings are not run yet.
+       LO frequency), at every corner: at most 0.167 V (ff_hot, 600 mVpp).
+       The worst mode is bulk_en falling with the LO running, 0.243 V at tt
+       and ff_hot. The crossings are not run yet.
    * - DR5
      - With a fixed reference the pair's gm/ID rises to about 15 at -40 C,
        and its intercept at the port falls near -9.8 dBm at ss_cold.
@@ -78,7 +80,9 @@ The nine findings of the plan's review are listed in this table.
        little margin at ff_hot.
      - blocks gain_lo600 at ff_hot
      - Step budgeted at 1.5 dB; follower body at source.
-     - gain at ff_hot in every run of gain_lo600.
+     - gain at ff_hot in every run of gain_lo600: 3.39 dB at ff_hot and
+       4.50 dB at ss_hot against 7.69 dB at tt, so gain_lo600 is open
+       (pending) and the hot corners, not the bulk step, set the margin.
    * - DR7
      - Gain spreads over corners and a detector common mode that follows
        the IF DC scales a fixed threshold by up to four times.
@@ -89,7 +93,9 @@ The nine findings of the plan's review are listed in this table.
        one common mode.
      - selftest at every corner and over 10 mismatch samples, printing the
        detector difference, the IF amplitude and the gate amplitude of
-       each read.
+       each read. It passes at tt, ss_cold, ff_hot and in all 10 samples,
+       and fails at ss_hot, where the nominal tone sits at the threshold
+       (pending).
    * - DR8
      - A gate bias resistor that sets the port gain would put the input
        corner near 160 MHz and lose about 23 dB of the 11 MHz tone.
@@ -108,7 +114,8 @@ The nine findings of the plan's review are listed in this table.
        constants; followers in deep n-well. The model's frozen wells and
        the sequencer's hand-back of bulk_en belong to parts not built yet.
      - gain and bulkgain print the well drift between the two halves of
-       each window (1.1 mV at tt in gain). The hand-back (seqsim), the
+       each window (0.010 mV at tt in gain, at most 0.023 mV over the four
+       corners). The hand-back (seqsim), the
        model's frozen wells (model_gain) and the crossings are pending.
 
 3 Cases of the second reading

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables gain test pytest signoff pending if2m clean
+.PHONY: all tables gain test pytest signoff pending if2m plots clean
 
 all: tables
 
@@ -43,6 +43,12 @@ if2m:
 	mkdir -p doc/runs
 	{ echo "# written by make if2m: signoff sim benches/design.toml if2m --corner tt, schematic"; \
 	  $(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m; } | tee doc/runs/if2m_tt.txt
+
+# the datasheet's self-test plot, from the self-test decks at tt
+plots:
+	$(SIGNOFF) sim signoff/mixer.toml selftest selftest_cases --corner tt --samples 0 --out build/plots
+	$(PYTHON) benches/plot_selftest.py build/plots/spec/selftest/tt build/plots/spec/selftest_cases/tt \
+	  --out doc/plots/selftest_tt.png
 
 clean:
 	rm -rf build

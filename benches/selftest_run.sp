@@ -41,6 +41,13 @@ foreach n $st_index
   let if_c = vif*cos(w_if*time)
   let if_s = vif*sin(w_if*time)
 
+  * detector difference and comparator output, for the datasheet's plot
+  set wr_singlescale
+  set wr_vecnames
+  let det_diff_mv = 1e3*ddet
+  let q_v = v(cmp_q)
+  wrdata st_{$c}.dat det_diff_mv q_v
+
   foreach rd 1 2
     if $rd = 1
       let t_r = t_read1

@@ -74,21 +74,14 @@ def test_missing_file_fails(tmp_path, monkeypatch):
     assert settle.main(["absent.dat"]) == 1
 
 
-def test_garbled_row_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text", [
+    "time v(a)\n0 0\n1e-9 0.5\n2e-9 oops\n",          # a word for a value
+    "time v(a) v(b)\n0 0 0\n1e-9 0.5\n2e-9 1 1\n",    # a short row
+    "v(a) v(b)\n0 0\n1 1\n2 2\n",                     # no time column
+], ids=["garbled_value", "short_row", "no_time"])
+def test_garbled_table_fails(tmp_path, monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "bad.dat").write_text("time v(a)\n0 0\n1e-9 0.5\n2e-9 oops\n")
-    assert settle.main(["bad.dat"]) == 1
-
-
-def test_short_row_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "bad.dat").write_text("time v(a) v(b)\n0 0 0\n1e-9 0.5\n2e-9 1 1\n")
-    assert settle.main(["bad.dat"]) == 1
-
-
-def test_header_without_time_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "bad.dat").write_text("v(a) v(b)\n0 0\n1 1\n2 2\n")
+    (tmp_path / "bad.dat").write_text(text)
     assert settle.main(["bad.dat"]) == 1
 
 

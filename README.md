@@ -82,7 +82,35 @@ nodes. The zero-IF gain bench gives 7.69 dB at tt, and a true 2 MHz IF gives
 7.66 dB (`make if2m`, recorded in doc/runs/if2m_tt.txt, schematic), 0.03 dB
 apart.
 
-## 3 Conditions of the benches
+The self-test transients at tt are plotted below, from `make plots` (the
+selftest and selftest_cases decks, schematic). Each case is one continuous
+run: bulk drive on, four strobes from 7 us, bulk_en low at 8 us, four
+strobes from 15 us. The comparator passes a read when det_p - det_n is
+above zero.
+
+![Self-test detector difference at tt](doc/plots/selftest_tt.png)
+
+## 3 Commands
+
+The main job, the gain bench at typical, is run by this command.
+
+    make gain
+
+The tests and the sign-off are run by this command, which CI calls.
+
+    make test
+
+`make test` runs the project's pytest tests, then `signoff run` on each
+configuration in `signoff/`, then prints `signoff/pending`. `make tables`
+rebuilds the gm/ID tables and their plot from ngspice sweeps, and
+`make if2m` runs the true 2 MHz IF once (about 7 minutes, not in CI), and
+`make plots` redraws the self-test plot of section 2.
+
+One bench at one corner is run while designing by this command.
+
+    signoff sim signoff/mixer.toml selftest --corner tt --samples 0
+
+## 4 Conditions of the benches
 
 Every deck under `benches/` instantiates the whole mixer through
 `benches/fixture.sp`, whose sources are listed in this table.
@@ -102,25 +130,6 @@ degrees apart and once off, 150 LO cycles each, in windows that start 40 ns
 after the wells and the IF filter settle. The self-test uses the tester's
 10 MHz LO at 600 mVpp and an 11 MHz tone of 70 mV EMF a half (-13.1 dBm at
 the port) as its nominal level, and 10 dB less as the level that must fail.
-
-## 4 Commands
-
-The main job, the gain bench at typical, is run by this command.
-
-    make gain
-
-The tests and the sign-off are run by this command, which CI calls.
-
-    make test
-
-`make test` runs the project's pytest tests, then `signoff run` on each
-configuration in `signoff/`, then prints `signoff/pending`. `make tables`
-rebuilds the gm/ID tables and their plot from ngspice sweeps, and
-`make if2m` runs the true 2 MHz IF once (about 7 minutes, not in CI).
-
-One bench at one corner is run while designing by this command.
-
-    signoff sim signoff/mixer.toml selftest --corner tt --samples 0
 
 ## 5 Tools
 
@@ -144,5 +153,6 @@ kit's own.
 | doc/design_review.rst | the review findings of the plan, their fixes and the runs that cover them |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
 | doc/plots/gmid.png | gm/ID of nfet_01v8 and pfet_01v8 from `make tables` |
+| doc/plots/selftest_tt.png | the self-test transients at tt from `make plots` |
 | doc/runs/ | records of runs too long for CI |
 | signoff/pending | every figure not met and every part not built yet |

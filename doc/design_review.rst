@@ -1,6 +1,6 @@
-==========================================
+===================================
 bagwell-quad design review findings
-==========================================
+===================================
 
 1 Scope
 =======

@@ -1,6 +1,6 @@
-====================================
+============================
 Detector slow to start, note
-====================================
+============================
 
 1 Failure
 =========

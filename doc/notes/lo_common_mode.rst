@@ -1,6 +1,6 @@
-==============================================
+=============================================
 LO common mode above the planned window, note
-==============================================
+=============================================
 
 1 Failure
 =========

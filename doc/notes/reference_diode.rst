@@ -1,6 +1,6 @@
-===========================================
+===============================================
 Reference diode with a filter in its loop, note
-===========================================
+===============================================
 
 1 Failure
 =========
@@ -8,10 +8,10 @@ Reference diode with a filter in its loop, note
 The first transconductor fed the gate of the reference device through a
 res_high_po of about 12 kohm with 0.8 pF on vbn, as a noise filter. With
 the bench's ideal current source on the drain, the drain node is an
-integrator and the filter a second pole: by hand the loop gain crosses
-unity near 140 MHz with about 3 degrees of phase margin. This was found by
-analysis before the stability bench covered it; no run of that version
-showed ringing, since its runs did not resolve the bias nodes.
+integrator and the filter a second pole: a hand calculation puts the loop's
+unity-gain crossing near 140 MHz with about 3 degrees of phase margin. This
+was found by analysis, not in a run; the runs of that version did not
+resolve the bias nodes finely enough to show ringing.
 
 2 Cause
 =======

@@ -1,6 +1,6 @@
-=================================
+======================================
 Comparator offset from the latch, note
-=================================
+======================================
 
 1 Failure
 =========

@@ -155,8 +155,9 @@ each with how it stands.
        description carries the rule that the loaded ifbuf's third-order
        term comes from a block sweep at each corner, checked by a recorded
        two-tone transistor run at ss_cold.
-     - Pending (ifbuf_headroom, model). The ifbuf block bench gives 0.20 V
-       of sink headroom at DC at ss_cold.
+     - Pending (ifbuf_headroom, model). The ifbuf block bench gives 0.19 V
+       of sink headroom at ss_cold at a small signal (IF DC 0.21 V), so a
+       two-tone IF of 126 mV peak a side would leave about 0.06 V.
    * - S3
      - The sequencer has no input that says the tester's LO and tone are
        present, so it can strobe before they arrive.

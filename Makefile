@@ -18,21 +18,21 @@ tables:
 gain:
 	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt
 
-# the project's tests, then sign-off of every configuration; the open
-# items are printed whatever the verdict
-test: pytest
+# the project's tests, then sign-off of every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests sizing
+
+# every configuration is run and the open items are printed whatever the
+# verdict; any SIGNOFF FAIL fails the target
+signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
-
-pytest:
-	$(PYTHON) -m pytest -q tests sizing
-
-signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"

@@ -13,14 +13,10 @@
 
 .include fixture.sp
 
-* tester conditions; the nominal tone is 70 mV EMF a half, -13.1 dBm
-.param f_lo=10e6 lo_vpp=0.6 f_rf=11e6
-.param t_toggle=8u bulk_a=1 bulk_b=0
-.param clk_v={vdd} f_clk=4e6 n_clk=4 clk_delay=7u clk_delay2=15u
-
 .control
 set st_index = ( 1 2 )
 set st_cases = ( nom low )
+* the nominal tone is 70 mV EMF a half, -13.1 dBm at the port
 set st_emf   = ( 70m 22.14m )
 set st_skew  = ( 0 0 )
 set st_vpp   = ( 0.6 0.6 )

@@ -14,11 +14,6 @@
 
 .include fixture.sp
 
-* tester conditions as in the self-test bench
-.param f_lo=10e6 lo_vpp=0.6 f_rf=11e6
-.param t_toggle=8u bulk_a=1 bulk_b=0
-.param clk_v={vdd} f_clk=4e6 n_clk=4 clk_delay=7u clk_delay2=15u
-
 .control
 * lost stops the tone after 88 whole periods, at the bulk_en edge
 set st_index = ( 1 2 )

@@ -12,6 +12,12 @@
 * A read passes when all four strobes give q high and fails when none does;
 * a split read is neither and counts against the case.
 
+* tester conditions: 10 MHz LO at 600 mVpp, 11 MHz tone, bulk_en low at
+* 8 us, strobe bursts from 7 us and 15 us
+.param f_lo=10e6 lo_vpp=0.6 f_rf=11e6
+.param t_toggle=8u bulk_a=1 bulk_b=0
+.param clk_v={vdd} f_clk=4e6 n_clk=4 clk_delay=7u clk_delay2=15u
+
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(cmp_q) v(xdut.det_p) v(xdut.det_n) v(vdd)

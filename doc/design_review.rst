@@ -7,10 +7,13 @@ bagwell-quad design review findings
 
 This table keeps the faults found in the plan of the mixer before design
 work, and the cases found in a second reading of the plan, each with its
-failing case, severity, fix, and the test or run that covers it. Figures
-named here are from the schematic, run by ``signoff sim`` or ``signoff run``
-on ``signoff/mixer.toml`` as each row says; section 3 lists what no run has
-covered yet.
+failing case, severity, fix, and the test or run that covers it. Every
+figure here is from the schematic. Figures of the row benches (gain,
+bulkgain, wellbias, selftest, selftest_cases, bulkdrv_block) are from one
+``signoff run signoff/mixer.toml`` on this commit; the envdet block figure
+is from ``signoff sim signoff/mixer.toml envdet_block --corner tt``, and the
+ifbuf sink figure from the same command with ifbuf_block at ss_cold.
+What no run covers yet is said in its row and stands in the pending list.
 
 2 Findings of the first review
 ==============================

@@ -37,7 +37,10 @@ The block bench (benches/blocks/ifbuf_block.sp) drives out_p and out_n with
 2.44 GHz differential current on top, and loads each IF output with
 1 pF in parallel with 10 kohm. The bias is a copy of the diode in gm fed
 100 uA. The figures in this table come from the schematic, in ngspice-45,
-from runs of that bench outside CI. The kit's library has no section
+from runs of that bench outside CI, made before the p-well junctions took
+the model of ip/models/junctions.spice; on the later netlist a signoff sim
+of the block at ss_cold gives a sink minimum of 0.187 V and an IF DC of
+0.212 V, against 0.202 V and 0.227 V in the table. The kit's library has no section
 with ss devices and high resistance and capacitance, so the slow and fast
 runs used a local section built from the kit's own FET, resistor and
 capacitor parameter files.

@@ -5,11 +5,13 @@ LO common mode above the planned window, note
 1 Failure
 =========
 
-The plan put the LO common mode at 0.94 to 1.0 V. With the quad's switches
-of 20 um by 0.15 um at 0.25 mA each, the kit's nfet_01v8 needs about 0.77 V
-of VGS at typical, and the transconductor's drains need about 0.3 V above
-the tail, which itself needs about 0.3 V. At 1.0 V the switches' sources
-would sit near 0.23 V, below what the pair and the tail need.
+The plan put the LO common mode at 0.94 to 1.0 V. In the start-up bench at
+tt, with the LO at rest at 1.25 V, the switches' sources settle at 0.476 V
+and the tail at 0.278 V (signoff run of signoff/mixer.toml, schematic, final
+values of the run): the switches of 20 um by 0.15 um take 0.77 V of VGS at
+0.25 mA each, and the pair keeps 0.2 V from its drains to the tail. At 1.0 V
+the sources would sit near 0.23 V, below the tail itself; that figure is a
+hand estimate from the same VGS, not a run.
 
 2 Cause
 =======

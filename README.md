@@ -37,7 +37,7 @@ hand-written subcircuit under `ip/`.
 | ip/gm.sp | transconductor: 3.2 pF input coupling, 25 kohm gate bias from a replica, pair of 20/0.15 um, 1.0 mA tail |
 | ip/quad.sp | four switches of 20/0.15 um, one p-well per LO phase, kit junction diodes with drawn areas |
 | ip/bulkdrv.sp | two AC-coupled self-biased inverters, parked high while en is low, 60 fF to the well with a 20 fF MIM pad |
-| ip/ifbuf.sp | 1.2 kohm loads, 20 MHz MIM filter, source followers in deep n-well with body at source |
+| ip/ifbuf.sp | 1.2 kohm loads, MIM filter sized for a 20 MHz pole, source followers in deep n-well with body at source |
 | ip/envdet.sp | three-pole IF low-pass, re-bias, follower full-wave rectifier and replica with threshold ith x rth |
 | ip/strongarm.sp | pfet-input StrongARM latch and SR latch |
 | ip/core.sp, ip/mixer.sp | the levels above, included by every deck |

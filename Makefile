@@ -2,16 +2,28 @@
 # Makefile    Builds, tests and signs off the mixer
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
+
+# The tests and tables run in a venv of the system's Python, made by the
+# first target that needs it, so a fresh machine needs no set-up of its own.
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables gain test pytest signoff pending if2m plots clean
+.PHONY: all venv tables gain test pytest signoff pending if2m plots clean
 
 all: tables
 
+# venv with the pinned packages
+$(VENV)/installed: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
 # gm/ID tables and their plot, from ngspice sweeps
-tables:
+tables: venv
 	$(PYTHON) sizing/gmid.py --out sizing/tables --plot doc/plots/gmid.png
 
 # main job: the gain bench at typical
@@ -21,7 +33,7 @@ gain:
 # the project's tests, then sign-off of every configuration
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests sizing
 
 # every configuration is run and the open items are printed whatever the
@@ -45,7 +57,7 @@ if2m:
 	  $(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m; } | tee doc/runs/if2m_tt.txt
 
 # the datasheet's self-test plot, from the self-test decks at tt
-plots:
+plots: venv
 	$(SIGNOFF) sim signoff/mixer.toml selftest selftest_cases --corner tt --samples 0 --out build/plots
 	$(PYTHON) benches/plot_selftest.py build/plots/spec/selftest/tt build/plots/spec/selftest_cases/tt \
 	  --out doc/plots/selftest_tt.png

@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 * Each coupling cap against its stage's Miller-divided feedback resistor
 * gives a high-pass corner near 1.5 GHz, whose lead at 2.44 GHz cancels most
-* of the inverter lag. vlg1 and vlg2 are the loop-gain injection points.
+* of the inverter lag. The stability bench breaks each loop at the inverter
+* end of its feedback resistor in a copy of the netlist.
 
 .subckt bulkdrv lo pw s_a s_b en vdd vss
 
@@ -20,9 +21,8 @@ xmn1  o1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 xmp1  o1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-vlg1  o1 f1 dc 0
 * 8 kohm, gm Rf near 14
-xrf1  f1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xrf1  o1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
 
 * ---------------------------------------------------------------------------
 * Stage 2, parked high while en is low
@@ -45,9 +45,8 @@ xmne  n2 en vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4
 xmpk  o2 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-vlg2  o2 f2 dc 0
 * 4 kohm, lower than stage 1 for a higher corner
-xrf2  f2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=3.29
+xrf2  o2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=3.29
 
 * ---------------------------------------------------------------------------
 * Well coupling

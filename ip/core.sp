@@ -9,8 +9,8 @@
 
 .subckt core rf_p rf_n lo_p lo_n out_p out_n iref vbn bulk_en vdd vss
 
-xgm   rf_p rf_n d_p d_n iref vbn vdd vss gm
-xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vdd vss quad
+xgm   rf_p rf_n d_p d_n iref vbn vlob vdd vss gm
+xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vlob vdd vss quad
 
 * well drivers
 xbd_p lo_p pw_p d_p d_n bulk_en vdd vss bulkdrv

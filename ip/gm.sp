@@ -1,11 +1,11 @@
 * ---------------------------------------------------------------------------
 * gm.sp    Differential transconductor with mirrored tail
 * ---------------------------------------------------------------------------
-* The pair's gate bias comes from a replica stack fed by a copy of iref, so
-* the pair's sources, and with them the tail's drain, sit near the replica's
-* bottom node whatever the corner.
+* One replica stack sets both the pair's gate bias vg and the switch-gate
+* bias vlob, so the tail, the pair and the switches keep their saturation
+* margins together as the corner moves the thresholds.
 
-.subckt gm rf_p rf_n d_p d_n iref vbn vdd vss
+.subckt gm rf_p rf_n d_p d_n iref vbn vlob vdd vss
 
 * reference, 100 uA from the bench
 * W 20 L 1: saturated from 0.15 V, long for the mirror ratio
@@ -31,11 +31,12 @@ xmt9  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20
 xmt10 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * input pair
-* W 20 L 0.15: gm/ID about 10 at 0.5 mA, 27 C
-xm1 d_p g_p tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
-xm2 d_n g_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
+* W 40 L 0.25: gm/ID near 9 at 105 C; L 0.25 halves gds, which at L 0.15
+* took a tenth of the signal current from the switches at the hot corners
+xm1 d_p g_p tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm2 d_n g_n tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * input coupling, 3.2 pF per side
 xcin_p rf_p g_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
@@ -45,20 +46,42 @@ xcin_n rf_n g_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrg_p vg g_p vss sky130_fd_pr__res_high_po w=0.35 l=28
 xrg_n vg g_n vss sky130_fd_pr__res_high_po w=0.35 l=28
 
-* replica current, pmos mirror of iref
-* pmos W 40 L 1: 100 uA at 0.2 V overdrive
+* ---------------------------------------------------------------------------
+* Replica bias
+* ---------------------------------------------------------------------------
+* pmos mirror of iref, 100 uA a branch
+* W 160 L 1: VDSAT near 0.12 V, so the vlob branch keeps its current with
+* 0.2 V across it at 1.62 V
 xmpm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
-+ ad=5.8 as=8.7 pd=42.32 ps=63.48
-xmps vg  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
-+ ad=5.8 as=8.7 pd=42.32 ps=63.48
+xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
++ ad=23.2 as=26.1 pd=164.6 ps=185.2
+xmps vg  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
++ ad=23.2 as=26.1 pd=164.6 ps=185.2
+xmpl vlob vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
++ ad=23.2 as=26.1 pd=164.6 ps=185.2
 
-* replica stack, one fifth of a pair device on a self-biased bottom
-* The bottom device has its gate on vg, so the stack takes any current
-* without fighting the pmos source, and its drain sets the pair's sources.
-xmrg vg vg xrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb xrep vg vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* pair replica, one fifth of a pair device, gives vg
+xmrg vg vg xrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* switch replica, gives vlob
+* Two thirds of the switches' crossing density: its lower VGS offsets most
+* of its own body effect, since its body is at vss and theirs is not.
+xmrs vlob vlob arep vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+
+* pair headroom, 3 kohm at 100 uA
+xrh  arep xrep vss sky130_fd_pr__res_high_po w=0.35 l=2
+
+* common bottom, both branches
+* In triode with its gate on vg, so its 200 uA drop rises with temperature
+* as the tail's VDSAT does; xrep is where the tail node sits.
+xmrb xrep vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* decoupling, 0.8 pF each
+xcvg vg   vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvl vlob vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * estimated wire loads
 cw_rp  rf_p vss 320f
@@ -70,5 +93,6 @@ cw_dn  d_n  vss 15f
 cw_tl  tail vss 20f
 cw_vbn vbn  vss 40f
 cw_vg  vg   vss 40f
+cw_vl  vlob vss 40f
 
 .ends gm

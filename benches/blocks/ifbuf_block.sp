@@ -6,7 +6,7 @@ ifbuf block bench: loads, IF filter and followers
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../../ip/models/junctions.spice
-.include ip/ifbuf.sp
+.include ../../ip/ifbuf.sp
 
 .param idc=0.5m
 .param iif=20u

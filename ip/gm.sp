@@ -70,14 +70,14 @@ xmrg vg vg xrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
 xmrs vlob vlob arep vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* pair headroom, 3 kohm at 100 uA
-xrh  arep xrep vss sky130_fd_pr__res_high_po w=0.35 l=2
+* pair headroom, about 2.4 kohm at 100 uA
+xrh  arep xrep vss sky130_fd_pr__res_high_po w=0.35 l=1.5
 
 * common bottom, both branches
 * In triode with its gate on vg, so its 200 uA drop rises with temperature
 * as the tail's VDSAT does; xrep is where the tail node sits.
-xmrb xrep vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrb xrep vg vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1
++ ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * decoupling, 0.8 pF each
 xcvg vg   vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables gain test pytest signoff pending if2m plots clean
+.PHONY: all venv tables gain test pytest signoff pending if2m crossings plots clean
 
 all: tables
 
@@ -55,6 +55,16 @@ if2m:
 	mkdir -p doc/runs
 	{ echo "# written by make if2m: signoff sim benches/design.toml if2m --corner tt, schematic"; \
 	  $(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m; } | tee doc/runs/if2m_tt.txt
+
+# each block's shortest bench at the crossings, recorded (not in CI)
+CROSSINGS := ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold,ff_lowrc_hot_lv
+CROSSING_BENCHES := gain headroom wellbias stability startup selftest selftest_cases \
+	ifbuf_twotone bulkdrv_block envdet_block
+crossings:
+	mkdir -p doc/runs
+	{ echo "# written by make crossings: signoff sim benches/design.toml at $(CROSSINGS), --samples 0"; \
+	  $(SIGNOFF) sim benches/design.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings; \
+	  echo; echo "# table"; cat build/crossings/spec/table.md; } | tee doc/runs/crossings.txt
 
 # the datasheet's self-test plot, from the self-test decks at tt
 plots: venv

@@ -11,6 +11,7 @@
 .param bulk_a=1 bulk_b=1 t_toggle=1
 .param clk_v=0 f_clk=4e6 n_clk=4 clk_delay=0 clk_delay2=1
 .param ramp=0 t_ramp=1n
+.param det_a=1 det_b=1 t_det=0 tr_det=2n
 
 * L-section, Q of 10 at 2.44 GHz
 .param l_sec=2.9n r_sec={2*3.14159265*2.44e9*l_sec/10} c_sec=1.1p
@@ -49,7 +50,14 @@ vclk  clk_s clk_m pulse(0 {clk_v} {clk_delay} 1n 1n {0.5/f_clk-1n} {1/f_clk} {n_
 vclk2 clk_m 0 pulse(0 {clk_v} {clk_delay2} 1n 1n {0.5/f_clk-1n} {1/f_clk} {n_clk})
 rclk  clk_s cmp_clk 1k
 
-xdut rf_p rf_n lo_p lo_n if_p if_n iref bulk_en ith cmp_clk cmp_q vdd 0 mixer
+* det_en steps from det_a to det_b (fractions of vdd) at t_det, with an edge
+* of tr_det, through its source resistance. The default, high from t = 0,
+* leaves the detector released as in the gain-type benches; the start-up
+* bench holds it low and the self-test decks raise it at t = 0.
+vden  den_s 0 pulse({det_a*vdd} {det_b*vdd} {t_det} {tr_det} 1n 1 2)
+rden  den_s det_en 1k
+
+xdut rf_p rf_n lo_p lo_n if_p if_n iref bulk_en ith cmp_clk cmp_q det_en vdd 0 mixer
 
 * IF load
 cif_p if_p 0 1p

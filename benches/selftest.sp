@@ -4,8 +4,9 @@
 * ---------------------------------------------------------------------------
 * The tester's 10 MHz LO at 600 mVpp and 11 MHz tone, into the whole mixer
 * through the port's L-section. One continuous transient per tone level:
-* bulk drive on, strobes, bulk drive off, strobes. pass is 1 only when the
-* nominal tone passes both reads and the tone 10 dB below fails both.
+* detector released, bulk drive on, strobes, bulk drive off, strobes. pass
+* is 1 only when the nominal tone passes both reads and the tone 10 dB
+* below fails both.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8

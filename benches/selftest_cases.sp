@@ -6,7 +6,8 @@
 * low. The quad then amplifies the 11 MHz tone without converting it, and
 * both reads must fail. lost: the nominal tone stops when bulk_en falls, so
 * the second read must fail; it shows that the wait lets the detector fall
-* from a pass. Each case is caught when its reads come out as stated.
+* from a pass. Both cases start from the held detector, released at t = 0.
+* Each case is caught when its reads come out as stated.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8

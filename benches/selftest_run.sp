@@ -7,14 +7,18 @@
 * after it, as the sequencer runs it.
 *
 * Timing that the sequencer must give, in a 4 MHz strobe clock:
-*   tone and LO stable, then 28 periods (7 us) of settling, 4 strobes
+*   det_en high as the tone and LO are stable, then 28 periods (7 us) of
+*   settling, 4 strobes
 *   bulk_en low at 8 us, then 28 periods again, 4 strobes
 * A read passes when all four strobes give q high and fails when none does;
-* a split read is neither and counts against the case.
+* a split read is neither and counts against the case. The operating point
+* is the held detector, and det_en rises at t = 0 with the tone and LO, so
+* the whole 7 us wait runs released.
 
-* tester conditions: 10 MHz LO at 600 mVpp, 11 MHz tone, bulk_en low at
-* 8 us, strobe bursts from 7 us and 15 us
+* tester conditions: 10 MHz LO at 600 mVpp, 11 MHz tone, det_en high at
+* t = 0 with a 2 ns edge, bulk_en low at 8 us, strobes from 7 us and 15 us
 .param f_lo=10e6 lo_vpp=0.6 f_rf=11e6
+.param det_a=0 det_b=1 t_det=0 tr_det=2n
 .param t_toggle=8u bulk_a=1 bulk_b=0
 .param clk_v={vdd} f_clk=4e6 n_clk=4 clk_delay=7u clk_delay2=15u
 

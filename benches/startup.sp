@@ -3,9 +3,11 @@
 * startup.sp    Bias start-up from a 20 ns supply ramp
 * ---------------------------------------------------------------------------
 * Every node starts at 0 V. The bench reference current ramps with the
-* supply. settle.py reports when each bias node stays within 10 mV of its
-* final value, counted from the start of the ramp. The detector's coupling
-* nodes settle on a 3.3 us time constant, so the run is 30 us long.
+* supply, and det_en stays low, so the detector is held as it is from
+* power-up until a self-test. settle.py reports when each node stays within
+* 10 mV of its final value, counted from the start of the ramp. Every node
+* lies flat to 0.1 mV from 1.5 us at all four corners (6 us runs), so 2 us
+* is enough for the final values.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -14,22 +16,33 @@
 .include fixture.sp
 
 * conditions
-.param lo_vpp=0 ramp=1 t_ramp=20n
+.param lo_vpp=0 ramp=1 t_ramp=20n det_a=0 det_b=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* mixer path, switch-gate bias, then every detector node
 save v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)
 + v(xdut.xcore.xbd_p.o1) v(xdut.xcore.xbd_p.o2) v(xdut.xcore.xbd_n.o2)
-+ v(xdut.xenvdet.vbd) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn) v(xdut.det_p) v(xdut.det_n)
-tran 1n 30u 0 2n uic
++ v(xdut.xcore.vlob) v(xdut.xcore.xquad.lg_p) v(xdut.xcore.xquad.lg_n)
++ v(xdut.xcore.xgm.vbp) v(xdut.xcore.xgm.xrep) v(xdut.xcore.xgm.arep)
++ v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)
++ v(xdut.xenvdet.f2p) v(xdut.xenvdet.f2n) v(xdut.xenvdet.f3p) v(xdut.xenvdet.f3n)
++ v(xdut.xenvdet.vbd) v(ith) v(xdut.xenvdet.srect) v(xdut.xenvdet.sref)
++ v(xdut.xenvdet.mp) v(xdut.xenvdet.mn) v(xdut.det_p) v(xdut.det_n)
+tran 1n 2u 0 2n uic
 wrdata startup.dat v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)
 + v(xdut.xcore.xbd_p.o1) v(xdut.xcore.xbd_p.o2) v(xdut.xcore.xbd_n.o2)
-+ v(xdut.xenvdet.vbd) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn) v(xdut.det_p) v(xdut.det_n)
++ v(xdut.xcore.vlob) v(xdut.xcore.xquad.lg_p) v(xdut.xcore.xquad.lg_n)
++ v(xdut.xcore.xgm.vbp) v(xdut.xcore.xgm.xrep) v(xdut.xcore.xgm.arep)
++ v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)
++ v(xdut.xenvdet.f2p) v(xdut.xenvdet.f2n) v(xdut.xenvdet.f3p) v(xdut.xenvdet.f3n)
++ v(xdut.xenvdet.vbd) v(ith) v(xdut.xenvdet.srect) v(xdut.xenvdet.sref)
++ v(xdut.xenvdet.mp) v(xdut.xenvdet.mn) v(xdut.det_p) v(xdut.det_n)
 .endc
 .end

@@ -3,11 +3,16 @@
 * ---------------------------------------------------------------------------
 * The IF is AC-coupled and re-biased at vbd near 0.72 vdd, because nfet
 * followers on the 0.55 V IF level would leave their sinks no headroom.
-* ith flows through rth from gref to vbd, so the replica gates sit ith*rth
-* above the signal gates. rth is res_high_po of the IF load width, so its
-* corner tracks the conversion gain.
+* ith flows through rth from the ith pin to vbd, so the replica gates sit
+* ith*rth above the signal gates. rth is res_high_po of the IF load width,
+* so its corner tracks the conversion gain.
+*
+* While det_en is low the detector is held: the coupling nodes are tied to
+* vbd and the first pole and averaging filter resistors are bypassed, so
+* every node reaches its resting level within 1 us of a supply ramp. The
+* bias stays on while held, and a release only opens the switches.
 
-.subckt envdet if_p if_n ith det_p det_n vbn vdd vss
+.subckt envdet if_p if_n ith det_p det_n vbn det_en vdd vss
 
 * ---------------------------------------------------------------------------
 * IF low-pass, first pole
@@ -51,10 +56,12 @@ xc3b f3n f3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * ---------------------------------------------------------------------------
 * Detector bias and threshold
 * ---------------------------------------------------------------------------
-* divider 20k over 50k: vbd = 0.71 vdd, 26 uA at 1.8 V
-xrtop vdd vbd vss sky130_fd_pr__res_high_po w=1 l=60.31
-xrbot vbd vss vss sky130_fd_pr__res_high_po w=1 l=152.52
-xcbd1 vbd vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* divider 6.7k over 16.7k: vbd = 0.72 vdd, 77 uA at 1.8 V
+* Held, its 4.8 kohm charges both coupling caps while the IF settles and
+* sets most of the start-up time; at 14.3 kohm that took 1.5 us at tt. No
+* filter cap on vbd, as it would only add to that charge.
+xrtop vdd vbd vss sky130_fd_pr__res_high_po w=3 l=60.31
+xrbot vbd vss vss sky130_fd_pr__res_high_po w=3 l=152.52
 
 * threshold resistor, 16.5 kohm at the load width; the replica gates are the ith pin
 xrth ith vbd vss sky130_fd_pr__res_high_po w=2 l=100.25
@@ -95,6 +102,52 @@ xcqn2 det_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcqn3 det_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ---------------------------------------------------------------------------
+* Hold while det_en is low
+* ---------------------------------------------------------------------------
+* hold = not det_en
+xmhn hold det_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp hold det_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* coupling nodes to vbd, pfet only
+* An nfet is off at 0.72 vdd. The n-well is tied to vbd because with it at
+* vdd the pfet is all but off from 0.8 to 1.05 V at ss_cold, where gp
+* passes while the IF settles. W 32 adds about 85 ns to the divider's own
+* settling at ss_cold; a wider switch needs a wider dummy, which loads gp.
+xmgp gp det_en vbd vbd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmgn gn det_en vbd vbd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* dummies on the coupling nodes, on while released
+* They take back the switch's channel and overlap charge at the release,
+* which would leave a 2.5 to 4.5 mV common-mode step on gp and gn, decaying
+* with the 3.3 us coupling time constant to 0.6 to 0.8 mV at the first
+* strobe. W 24, not the half-size dummy of hand analysis, cancels it in the
+* kit's models. Their gate load costs about 0.5 mV of det_p - det_n at tt.
+xmgpd gp hold gp vbd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmgnd gn hold gn vbd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+
+* first pole bypass, nfet only at the IF level of 0.23 to 0.87 V
+xmfp if_p hold f1p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfn if_n hold f1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* averaging filter bypass, nfet only at 0.4 to 0.9 V
+xmqp1 srect hold mp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqp2 mp hold det_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqn1 sref hold mn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqn2 mn hold det_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------------------
 * Estimated wire loads, MIM bottom plates included
 * ---------------------------------------------------------------------------
 cw_f1p  f1p   vss 870f
@@ -108,7 +161,8 @@ cw_gn   gn    vss 10f
 cw_sr   srect vss 10f
 cw_sf   sref  vss 10f
 cw_ith  ith   vss 85f
-cw_vbd  vbd   vss 210f
+cw_hold hold  vss 10f
+cw_vbd  vbd   vss 80f
 cw_mp   mp    vss 210f
 cw_mn   mn    vss 210f
 cw_dp   det_p vss 415f

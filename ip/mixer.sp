@@ -8,13 +8,13 @@
 .include envdet.sp
 .include strongarm.sp
 
-.subckt mixer rf_p rf_n lo_p lo_n if_p if_n iref bulk_en ith cmp_clk cmp_q vdd vss
+.subckt mixer rf_p rf_n lo_p lo_n if_p if_n iref bulk_en ith cmp_clk cmp_q det_en vdd vss
 
 xcore   rf_p rf_n lo_p lo_n out_p out_n iref vbn bulk_en vdd vss core
 xifbuf  out_p out_n if_p if_n vbn vdd vss ifbuf
 
-* self-test path
-xenvdet if_p if_n ith det_p det_n vbn vdd vss envdet
+* self-test path; det_en low holds the detector at rest
+xenvdet if_p if_n ith det_p det_n vbn det_en vdd vss envdet
 xcmp    det_p det_n cmp_clk cmp_q vdd vss strongarm
 
 .ends mixer

@@ -2,7 +2,9 @@ envdet block bench, detector and comparator
 * ---------------------------------------------------------------------------
 * envdet_block.sp    Envelope detector and comparator block bench
 * ---------------------------------------------------------------------------
-* Run from the project root. Raw files go to /tmp/envdet.
+* Run from the project root. Every case starts held (det_en low) and is
+* released when its tone starts, as the self-test runs it; one case is
+* released with no tone, one nominal case is never held.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -17,12 +19,15 @@ envdet block bench, detector and comparator
 * tone: amplitude per side, frequency, start
 .param amp=0.1 ftone=1meg ton=1u
 .param ithr=1u
+* det_en level before the release at trel, as a fraction of vdd
+.param den0=0 trel=1u
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
 vdd   vdd  0 {vdd}
 vcmp  vdd  vddc 0
+vdet  vdd  vddd 0
 iref  vdd  vbn 100u
 xmb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -41,12 +46,14 @@ rlp if_p 0 10k
 rln if_n 0 10k
 
 * ---------------------------------------------------------------------------
-* Comparator clock, 4 MHz from 1 kohm, strobes from 10 us
+* Comparator clock, 4 MHz from 1 kohm, strobes from 10 us; det_en from 1 kohm
 * ---------------------------------------------------------------------------
 vclk clks 0 pulse(0 {vdd} 10u 1n 1n 124n 250n)
 rclk clks clk 1k
+vden dens 0 pulse({den0*vdd} {vdd} {trel} 2n 2n 1 2)
+rden dens det_en 1k
 
-xdet if_p if_n ith det_p det_n vbn vdd 0 envdet
+xdet if_p if_n ith det_p det_n vbn det_en vddd 0 envdet
 xcmp det_p det_n clk q vddc 0 strongarm
 * sequencer input
 cq q 0 10f
@@ -56,14 +63,24 @@ cq q 0 10f
 
 .control
 set num_threads=1
-save det_p det_n q vdd i(vcmp) i(vdd) xdet.srect
+save det_p det_n q vdd i(vcmp) i(vdd) i(vdet) xdet.srect xdet.gp xdet.gn xdet.vbd
 
 * nominal converted level per side at typical gain, V
 let anom = 0.16
 let alow = anom/3.1623
 let a11 = anom*1.5668
 * results, kept in the constant plot across runs
-let fig = vector(16)
+let fig = vector(26)
+* release grid, 1.1 to 14 us, and the release error on it
+let tg = vector(130)
+let eg = vector(130)
+* first-read levels, never held then released
+let d7 = vector(2)
+let k = 0
+while k < 130
+  let tg[k] = 1.1e-6 + k*0.1e-6
+  let k = k + 1
+end
 
 * ---------------------------------------------------------------------------
 * Threshold sweep at 1 MHz, amplitude per side in V
@@ -124,8 +141,10 @@ meas tran ileak avg i(vcmp) from=2u to=9.9u
 meas tran itot avg i(vdd) from=2u to=9.9u
 meas tran icmp avg i(vcmp) from=10u to=14u
 meas tran vsr_min min v(xdet.srect) from=1u to=14u
-meas tran rip_hold pp ddv from=8u to=10u
+meas tran rip_idle pp ddv from=8u to=10u
 meas tran rip_strobed pp ddv from=12u to=14u
+let gpv = v(xdet.gp) - v(xdet.vbd)
+meas tran gpnom max gpv from=1u to=14u
 let vs = v(vdd)
 let fig[1] = ddnom
 let fig[2] = qnom/vs[0]
@@ -135,7 +154,8 @@ let fig[5] = ileak
 let fig[6] = itot*vs[0]
 let fig[7] = icmp
 let fig[8] = vsr_min
-let fig[13] = rip_hold
+let fig[13] = rip_idle
+let fig[23] = gpnom
 let fig[14] = rip_strobed
 
 alterparam amp = $&alow
@@ -157,10 +177,76 @@ reset
 tran 1n 14u 0 10n
 let ddv = v(det_p) - v(det_n)
 meas tran dd11 avg ddv from=12u to=14u
+let gpv = v(xdet.gp) - v(xdet.vbd)
+meas tran gp11 max gpv from=1u to=14u
 meas tran q11 find v(q) at=13.9u
 let vs = v(vdd)
 let fig[11] = dd11
 let fig[12] = q11/vs[0]
+let fig[24] = gp11
+
+* ---------------------------------------------------------------------------
+* Release with no tone and with the nominal tone, against never held
+* ---------------------------------------------------------------------------
+* Each case runs once released at 1 us from a held operating point and once
+* with det_en high throughout; the release error is their difference. The
+* self-test's first strobe comes 7 us after the release, and the error is
+* read over the microsecond before it. Both runs are strobed alike.
+foreach case 0 1
+  if $case = 0
+    alterparam amp = 0
+  else
+    alterparam amp = $&anom
+  end
+  alterparam ftone = 1meg
+  foreach held 1 0
+    alterparam den0 = $held
+    reset
+    tran 2n 14u 0 10n
+    let ddv = v(det_p) - v(det_n)
+    let gcm = (v(xdet.gp) + v(xdet.gn))/2 - v(xdet.vbd)
+    meas tran dd7 avg ddv from=7u to=8u
+    if $held = 1
+      let d7[0] = dd7
+    else
+      let d7[1] = dd7
+      meas tran gstep avg gcm from=1.1u to=1.3u
+      meas tran idhold avg i(vdet) from=0.2u to=0.9u
+      meas tran idrel avg i(vdet) from=3u to=9.9u
+    end
+    * detector difference on the release grid
+    let k = 0
+    while k < 130
+      let tq = tg[k]
+      meas tran ddq find ddv at=$&tq
+      if $held = 1
+        let eg[k] = ddq
+      else
+        let eg[k] = ddq - eg[k]
+      end
+      let k = k + 1
+    end
+  end
+  * last grid time after which the error stays within 0.1 mV
+  let tlast = 0
+  let k = 0
+  while k < 130
+    if abs(eg[k]) > 1e-4
+      let tlast = tg[k] - 1e-6
+    end
+    let k = k + 1
+  end
+  if $case = 0
+    let fig[16] = d7[1] - d7[0]
+    let fig[17] = tlast
+    let fig[18] = gstep
+    let fig[19] = idhold
+    let fig[20] = idrel
+  else
+    let fig[21] = d7[1] - d7[0]
+    let fig[22] = tlast
+  end
+end
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -190,7 +276,7 @@ let settle90_us = (fig[3] - 1e-6)*1e6
 let settle98_us = (fig[4] - 1e-6)*1e6
 let icmp_idle_na = fig[5]*1e9
 let icmp_strobed_ua = fig[7]*1e6
-let ripple_hold_mv = fig[13]*1000
+let ripple_idle_mv = fig[13]*1000
 let ripple_strobed_mv = fig[14]*1000
 let power_det_uw = -fig[6]*1e6
 let srect_min_v = fig[8]
@@ -207,11 +293,31 @@ echo "q_11m = $&q_11m"
 echo "margin_11m_db = $&margin_11m_db"
 echo "settle90_us = $&settle90_us"
 echo "settle98_us = $&settle98_us"
-echo "ripple_hold_mv = $&ripple_hold_mv"
+echo "ripple_idle_mv = $&ripple_idle_mv"
 echo "ripple_strobed_mv = $&ripple_strobed_mv"
 echo "icmp_idle_na = $&icmp_idle_na"
 echo "icmp_strobed_ua = $&icmp_strobed_ua"
 echo "power_det_uw = $&power_det_uw"
 echo "srect_min_v = $&srect_min_v"
+* the switch wells sit at vbd, so gp must stay well below a diode above it
+let gp_above_vbd_mv = 1000*fig[23]
+if fig[24] > fig[23]
+  let gp_above_vbd_mv = 1000*fig[24]
+end
+echo "gp_above_vbd_mv = $&gp_above_vbd_mv"
+let release_err_mv = fig[16]*1000
+let release_settle_us = fig[17]*1e6
+let release_step_cm_mv = fig[18]*1000
+let release_err_nom_mv = fig[21]*1000
+let release_settle_nom_us = fig[22]*1e6
+let idet_held_ua = fig[19]*1e6
+let idet_released_ua = fig[20]*1e6
+echo "release_step_cm_mv = $&release_step_cm_mv"
+echo "release_err_mv = $&release_err_mv"
+echo "release_settle_us = $&release_settle_us"
+echo "release_err_nom_mv = $&release_err_nom_mv"
+echo "release_settle_nom_us = $&release_settle_nom_us"
+echo "idet_held_ua = $&idet_held_ua"
+echo "idet_released_ua = $&idet_released_ua"
 .endc
 .end

@@ -5,8 +5,8 @@
 * .param lines after this file, since the last .param of a name wins.
 
 * default conditions
-.param i_ref=100u i_th=1u
-.param f_lo=2.44e9 lo_vpp=0.6 lo_cm=1.25 lo_delay=0 lo_skew=0
+.param i_ref=100u i_th=1.5u
+.param f_lo=2.44e9 lo_vpp=0.6 lo_cm=1.25 lo_delay=0
 .param f_rf=2.44e9 rf_emf=0 rf_phase=0 rf_stop=1
 .param bulk_a=1 bulk_b=1 t_toggle=1
 .param clk_v=0 f_clk=4e6 n_clk=4 clk_delay=0 clk_delay2=1
@@ -21,9 +21,9 @@ vdd   vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd})
 iref  vdd iref pwl(0 {(1-ramp)*i_ref} {t_ramp} {i_ref})
 ith   vdd ith {i_th}
 
-* LO, 50 ohm per side; lo_skew holds it steered towards lo_p
-vlo_p lo_p_s 0 sin({lo_cm+lo_skew} {lo_vpp/4} {f_lo} {lo_delay} 0 0)
-vlo_n lo_n_s 0 sin({lo_cm-lo_skew} {lo_vpp/4} {f_lo} {lo_delay} 0 180)
+* LO, 50 ohm per side
+vlo_p lo_p_s 0 sin({lo_cm} {lo_vpp/4} {f_lo} {lo_delay} 0 0)
+vlo_n lo_n_s 0 sin({lo_cm} {lo_vpp/4} {f_lo} {lo_delay} 0 180)
 rlo_p lo_p_s lo_p 50
 rlo_n lo_n_s lo_n 50
 

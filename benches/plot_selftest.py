@@ -11,7 +11,7 @@ import argparse
 import sys
 from pathlib import Path
 
-CASES = {"nom": "nominal tone", "low": "10 dB below", "stuck": "LO held to one side",
+CASES = {"nom": "nominal tone", "low": "10 dB below", "stuck": "LO stopped",
          "lost": "tone stops at the bulk_en edge"}
 READS_US = ((7.0, 8.0), (15.0, 16.0))
 

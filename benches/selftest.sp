@@ -6,7 +6,12 @@
 * through the port's L-section. One continuous transient per tone level:
 * detector released, bulk drive on, strobes, bulk drive off, strobes. pass
 * is 1 only when the nominal tone passes both reads and the tone 10 dB
-* below fails both.
+* below fails both. margin_mv is the least of nom_margin_mv (the lower
+* nominal read) and low_margin_mv (the higher low read, negated).
+*
+* tone_db moves both tones together, for the margin in dB of tone level:
+* the nominal read crosses zero tone_db below 0 and the low read tone_db
+* above it.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -14,14 +19,20 @@
 
 .include fixture.sp
 
+.param tone_db=0
+.csparam st_tone_db={tone_db}
+
 .control
+* the nominal tone is 50 mV EMF a half, -16.0 dBm at the port
+let st_nom = 50e-3*10^(st_tone_db/20)
+let st_low = st_nom/sqrt(10)
 set st_index = ( 1 2 )
 set st_cases = ( nom low )
-* the nominal tone is 70 mV EMF a half, -13.1 dBm at the port
-set st_emf   = ( 70m 22.14m )
-set st_skew  = ( 0 0 )
+set st_emf   = ( "$&st_nom" "$&st_low" )
 set st_vpp   = ( 0.6 0.6 )
 set st_stop  = ( 1 1 )
+set st_want1 = ( 1 0 )
+set st_want2 = ( 1 0 )
 .endc
 .include selftest_run.sp
 .control
@@ -35,6 +46,11 @@ if $st_on_nom = 1
     end
   end
 end
+let margin_mv = $st_margin_nom
+if $st_margin_low < margin_mv
+  let margin_mv = $st_margin_low
+end
 echo "pass = $&pass"
+echo "margin_mv = $&margin_mv"
 .endc
 .end

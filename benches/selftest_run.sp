@@ -2,9 +2,10 @@
 * selftest_run.sp    One continuous on-then-off self-test transient per case
 * ---------------------------------------------------------------------------
 * Shared by the self-test decks. For each index in $st_index, $st_cases
-* names the case and the lists give the tone EMF per half, the LO skew, the
-* LO swing and the time the tone stops. The bulk drive is on until t_toggle and off
-* after it, as the sequencer runs it.
+* names the case and the lists give the tone EMF per half, the LO swing,
+* the time the tone stops and the outcome each read must give (1 pass,
+* 0 fail). The bulk drive is on until t_toggle and off after it, as the
+* sequencer runs it.
 *
 * Timing that the sequencer must give, in a 4 MHz strobe clock:
 *   det_en high as the tone and LO are stable, then 28 periods (7 us) of
@@ -14,6 +15,10 @@
 * a split read is neither and counts against the case. The operating point
 * is the held detector, and det_en rises at t = 0 with the tone and LO, so
 * the whole 7 us wait runs released.
+*
+* Margin of a read: det_p - det_n before its strobes where it must pass,
+* its negative where it must fail. {case}_margin_mv is the least over the
+* case's two reads; the comparator's offset has to stay inside it.
 
 * tester conditions: 10 MHz LO at 600 mVpp, 11 MHz tone, det_en high at
 * t = 0 with a 2 ns edge, bulk_en low at 8 us, strobes from 7 us and 15 us
@@ -38,7 +43,6 @@ let w_if = 2*pi*1e6
 foreach n $st_index
   set c = $st_cases[$n]
   alterparam rf_emf = $st_emf[$n]
-  alterparam lo_skew = $st_skew[$n]
   alterparam lo_vpp = $st_vpp[$n]
   alterparam rf_stop = $st_stop[$n]
   reset
@@ -61,8 +65,10 @@ foreach n $st_index
   foreach rd 1 2
     if $rd = 1
       let t_r = t_read1
+      set want = $st_want1[$n]
     else
       let t_r = t_read2
+      set want = $st_want2[$n]
     end
     let t_a = t_r - 1e-6
 
@@ -74,6 +80,11 @@ foreach n $st_index
     let if_amp = 2e3*sqrt(ifc^2 + ifs^2)/1e-6
     let gate_amp = 1e3*gate_pp/2
     let det_mv = 1e3*det_mv
+    if $want = 1
+      let read_margin = det_mv
+    else
+      let read_margin = -det_mv
+    end
 
     * four strobes, q read just before each clock falls
     let hits = 0
@@ -90,8 +101,10 @@ foreach n $st_index
     echo "{$c}_hits_{$rd} = $&hits"
     if $rd = 1
       let hits_on = hits
+      let margin_on = read_margin
     else
       let hits_off = hits
+      let margin_off = read_margin
     end
   end
 
@@ -110,9 +123,15 @@ foreach n $st_index
   if hits_off = 0
     let r_off = 0
   end
+  let case_margin = margin_on
+  if margin_off < margin_on
+    let case_margin = margin_off
+  end
   echo "{$c}_pass_on = $&r_on"
   echo "{$c}_pass_off = $&r_off"
+  echo "{$c}_margin_mv = $&case_margin"
   set st_on_{$c} = "$&r_on"
   set st_off_{$c} = "$&r_off"
+  set st_margin_{$c} = "$&case_margin"
 end
 .endc

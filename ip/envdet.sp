@@ -5,7 +5,10 @@
 * followers on the 0.55 V IF level would leave their sinks no headroom.
 * ith flows through rth from the ith pin to vbd, so the replica gates sit
 * ith*rth above the signal gates. rth is res_high_po of the IF load width,
-* so its corner tracks the conversion gain.
+* so its corner tracks the conversion gain. The replica runs at 1.25 times
+* the signal pair's resting density, so its offset falls with temperature
+* as the conversion gain does; the IF filter is kept flat at 1 MHz so that
+* its RC corner does not move the detector's gain.
 *
 * While det_en is low the detector is held: the coupling nodes are tied to
 * vbd and the first pole and averaging filter resistors are bypassed, so
@@ -17,12 +20,11 @@
 * ---------------------------------------------------------------------------
 * IF low-pass, first pole
 * ---------------------------------------------------------------------------
-* 10 kohm with 1.16 pF across and the coupling bottom plates
+* 10 kohm into the coupling caps' bottom plates, near 19 MHz
+* No cap across: at 1.16 pF it added 0.2 to 0.3 dB of loss at 1 MHz, most
+* at high RC.
 xr1p if_p f1p vss sky130_fd_pr__res_high_po w=2 l=60.27
 xr1n if_n f1n vss sky130_fd_pr__res_high_po w=2 l=60.27
-* antiparallel so each side carries half the bottom plate
-xc1a f1p f1n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xc1b f1n f1p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * ---------------------------------------------------------------------------
 * AC coupling and re-bias
@@ -42,14 +44,16 @@ xrbn gn vbd vss sky130_fd_pr__res_high_po w=0.5 l=597.39
 * ---------------------------------------------------------------------------
 * IF low-pass, second and third poles
 * ---------------------------------------------------------------------------
-* 60 kohm sections with 0.2 pF across. The three poles lose 1.1 dB at 1 MHz
-* and 24 dB at 11 MHz against 300 kHz (AC run, tt).
-xr2p gp f2p vss sky130_fd_pr__res_high_po w=1 l=183.26
-xr2n gn f2n vss sky130_fd_pr__res_high_po w=1 l=183.26
+* 30 kohm sections with 0.2 pF across. At 60 kohm the poles lost 1.1 dB at
+* 1 MHz at tt and 0.7 to 1.8 dB over the RC corners, which the threshold
+* cannot follow; now 0.1 to 0.5 dB, and 10 to 15 dB at 11 MHz (envdet block
+* bench, against 300 kHz).
+xr2p gp f2p vss sky130_fd_pr__res_high_po w=1 l=91.6
+xr2n gn f2n vss sky130_fd_pr__res_high_po w=1 l=91.6
 xc2a f2p f2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc2b f2n f2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xr3p f2p f3p vss sky130_fd_pr__res_high_po w=1 l=183.26
-xr3n f2n f3n vss sky130_fd_pr__res_high_po w=1 l=183.26
+xr3p f2p f3p vss sky130_fd_pr__res_high_po w=1 l=91.6
+xr3n f2n f3n vss sky130_fd_pr__res_high_po w=1 l=91.6
 xc3a f3p f3n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc3b f3n f3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -64,27 +68,37 @@ xrtop vdd vbd vss sky130_fd_pr__res_high_po w=3 l=60.31
 xrbot vbd vss vss sky130_fd_pr__res_high_po w=3 l=152.52
 
 * threshold resistor, 16.5 kohm at the load width; the replica gates are the ith pin
+* With the bench's 1.5 uA it lifts the replica gates 25 mV at tt, and sref
+* 21 mV after the follower's body effect.
 xrth ith vbd vss sky130_fd_pr__res_high_po w=2 l=100.25
 xcref ith vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---------------------------------------------------------------------------
 * Rectifier and replica
 * ---------------------------------------------------------------------------
-* followers W 20 L 1 at 20 uA per pair: weak inversion, sigma(dVt) near 0.5 mV
+* followers W 20 L 1 at 18 uA per pair
 xmsa vdd f3p srect vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmsb vdd f3n srect vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* replica, the same devices at 1.25 times the current
+* A denser replica sits lower by an offset that grows with temperature:
+* 8 mV at -40 C, 10 mV at 27 C, 12 mV at 105 C (DC, the four corners).
+* A denser one needs more ith to match, and ith*rth then splits the hot
+* corners by their resistor corner.
 xmra vdd ith sref vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmrb vdd ith sref vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* sinks, 20 uA each
-xmks srect vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkr sref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sinks, 18 uA for the rectifier, 23 uA for the replica at tt
+* L 4 for matching: at 4/1 and 5/1 the two sinks set most of the
+* detector's offset, sigma 1.4 mV against 0.9 mV now (20-sample DC run, tt).
+xmks srect vbn vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=4 nf=1
++ ad=3.016 as=3.016 pd=21.38 ps=21.38
+xmkr sref vbn vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 nf=1
++ ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * ---------------------------------------------------------------------------
 * Averaging filter, two poles of 0.4 us
@@ -150,8 +164,8 @@ xmqn2 mn hold det_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 * ---------------------------------------------------------------------------
 * Estimated wire loads, MIM bottom plates included
 * ---------------------------------------------------------------------------
-cw_f1p  f1p   vss 870f
-cw_f1n  f1n   vss 870f
+cw_f1p  f1p   vss 820f
+cw_f1n  f1n   vss 820f
 cw_f2p  f2p   vss 15f
 cw_f2n  f2n   vss 15f
 cw_f3p  f3p   vss 25f

@@ -4,7 +4,9 @@ envdet block bench, detector and comparator
 * ---------------------------------------------------------------------------
 * Run from the project root. Every case starts held (det_en low) and is
 * released when its tone starts, as the self-test runs it; one case is
-* released with no tone, one nominal case is never held.
+* released with no tone, one nominal case is never held. The threshold is
+* printed as the 1 MHz amplitude per side where det_p - det_n crosses zero,
+* with the nominal and low levels' margins to it in dB and in mV.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -18,7 +20,7 @@ envdet block bench, detector and comparator
 
 * tone: amplitude per side, frequency, start
 .param amp=0.1 ftone=1meg ton=1u
-.param ithr=1u
+.param ithr=1.5u
 * det_en level before the release at trel, as a fraction of vdd
 .param den0=0 trel=1u
 
@@ -36,8 +38,8 @@ ith   0 ith {ithr}
 * ---------------------------------------------------------------------------
 * Buffered IF, follower output impedance and IF loads
 * ---------------------------------------------------------------------------
-vsp sp 0 dc 0.55 sin(0.55 {amp}  {ftone} {ton})
-vsn sn 0 dc 0.55 sin(0.55 {-amp} {ftone} {ton})
+vsp sp 0 dc 0.55 sin(0.55 {amp}  {ftone} {ton}) ac 0.5
+vsn sn 0 dc 0.55 sin(0.55 {-amp} {ftone} {ton}) ac 0.5 180
 rsp sp if_p 200
 rsn sn if_n 200
 cip if_p 0 1p
@@ -65,12 +67,13 @@ cq q 0 10f
 set num_threads=1
 save det_p det_n q vdd i(vcmp) i(vdd) i(vdet) xdet.srect xdet.gp xdet.gn xdet.vbd
 
-* nominal converted level per side at typical gain, V
-let anom = 0.16
+* nominal converted level per side at typical gain, V: the self-test's
+* 50 mV EMF tone gives 278 mV differential at tt
+let anom = 0.139
 let alow = anom/3.1623
 let a11 = anom*1.5668
 * results, kept in the constant plot across runs
-let fig = vector(26)
+let fig = vector(28)
 * release grid, 1.1 to 14 us, and the release error on it
 let tg = vector(130)
 let eg = vector(130)
@@ -249,6 +252,21 @@ foreach case 0 1
 end
 
 * ---------------------------------------------------------------------------
+* IF filter, released, gate difference over IF difference
+* ---------------------------------------------------------------------------
+* Its loss at 1 MHz against 300 kHz moves the threshold with the RC corner,
+* and its loss at 11 MHz keeps an unconverted tone out.
+alterparam den0 = 1
+alterparam amp = 0
+reset
+ac lin 1 0.3meg 0.3meg
+let fig[25] = real(db(v(xdet.f3p) - v(xdet.f3n)) - db(v(if_p) - v(if_n)))
+ac lin 1 1meg 1meg
+let fig[26] = real(db(v(xdet.f3p) - v(xdet.f3n)) - db(v(if_p) - v(if_n))) - fig[25]
+ac lin 1 11meg 11meg
+let fig[27] = real(db(v(xdet.f3p) - v(xdet.f3n)) - db(v(if_p) - v(if_n))) - fig[25]
+
+* ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
 * 11 MHz level as the 1 MHz amplitude that gives the same det_diff,
@@ -272,6 +290,13 @@ let q_low = fig[10]
 let q_11m = fig[12]
 let threshold_amp_mv = fig[0]*1000
 let threshold_below_nom_db = 20*log10(anom/fig[0])
+let threshold_above_low_db = 20*log10(fig[0]/alow)
+let filter_1m_db = fig[26]
+let filter_11m_db = fig[27]
+let margin_mv = fig[1]*1000
+if -fig[9]*1000 < margin_mv
+  let margin_mv = -fig[9]*1000
+end
 let settle90_us = (fig[3] - 1e-6)*1e6
 let settle98_us = (fig[4] - 1e-6)*1e6
 let icmp_idle_na = fig[5]*1e9
@@ -286,6 +311,10 @@ echo "det_diff_nom_mv = $&det_diff_nom_mv"
 echo "det_diff_low_mv = $&det_diff_low_mv"
 echo "threshold_amp_mv = $&threshold_amp_mv"
 echo "threshold_below_nom_db = $&threshold_below_nom_db"
+echo "threshold_above_low_db = $&threshold_above_low_db"
+echo "margin_mv = $&margin_mv"
+echo "filter_1m_db = $&filter_1m_db"
+echo "filter_11m_db = $&filter_11m_db"
 echo "q_nom = $&q_nom"
 echo "q_low = $&q_low"
 echo "det_diff_11m_mv = $&det_diff_11m_mv"

@@ -218,8 +218,9 @@ selftest and selftest_cases --corner C --samples 0, schematic).
 Over 10 mismatch samples at tt every sample passes, the nominal tone at
 17.2 to 22.1 mV and the low tone at -11.7 to -7.3 mV (first reads). The
 miss at ss_hot is the window's, not the hold's (see the note Self-test
-window off centre at ss_hot); the load of section 3.5 moved its first read
-from -0.48 to -0.71 mV.
+window off centre); the load of section 3.5 moved its first read from
+-0.48 to -0.71 mV. These figures predate the window's re-centring, and
+section 3.6 gives what changed for the hold.
 
 3.5 Costs
 ---------
@@ -253,3 +254,49 @@ The dummies carry almost all of that load, and a wider switch needs a
 wider dummy: with 48/0.15 and a 36/0.15 dummy ss_cold settled in 853 ns,
 and the nominal tone read 0.25 mV lower still at tt (start-up bench and
 selftest, trial).
+
+3.6 After the window's re-centring
+----------------------------------
+
+The self-test window was re-centred in the detector itself (see the note
+Self-test window off centre): the IF filter's second and third sections
+are 30 kohm, the first pole has no cap across, the replica sink carries
+1.25 times the rectifier's and both sinks are L = 4 um, and ith is
+1.5 uA. The hold is unchanged. Its figures after that change are given in
+this table (start-up bench at ss_cold and envdet block bench at the four
+corners, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Hold, after the re-centring
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - startup.settle_ns, the row
+     -
+     - 849
+     -
+     -
+   * - error at the first read, nominal tone (mV)
+     - 0.004
+     - -0.067
+     - -0.002
+     - 0.041
+   * - within 0.1 mV after the release (us)
+     - 0.8
+     - 4.2
+     - 0
+     - 0.4
+   * - detector current, released (uA)
+     - 120
+     - 108
+     - 99
+     - 135
+
+At ss_cold det_n is still the last node to settle, with gp at 815 ns and
+vbd at 809 ns; the sections of 30 kohm settle with gp. The detector draws
+1 to 7 uA more than in section 3.5: the replica's larger sink, and the
+sinks of L = 4 um, whose current moves with the corner more than at 1 um.

@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables gain test pytest signoff pending if2m plots clean
+.PHONY: all venv tables layout gain test pytest signoff pending if2m plots clean
 
 all: tables
 
@@ -26,6 +26,12 @@ venv: $(VENV)/installed
 tables: venv
 	$(PYTHON) sizing/gmid.py --out sizing/tables --plot doc/plots/gmid.png
 
+# core layout: GDS for the sign-off, its plot, and the well junctions that
+# it writes to build/layout/wells.sp (the sign-off compares ip/wells.sp)
+layout: venv
+	$(PYTHON) layout/core.py --gds build/layout/core.gds --png doc/plots/core_layout.png \
+	  --wells build/layout/wells.sp
+
 # main job: the gain bench at typical
 gain:
 	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt
@@ -38,7 +44,7 @@ pytest: venv
 
 # every configuration is run and the open items are printed whatever the
 # verdict; any SIGNOFF FAIL fails the target
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

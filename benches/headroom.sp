@@ -18,12 +18,12 @@
 * Probe devices
 * ---------------------------------------------------------------------------
 * copies of tail, gates and drains
-etl  ptail 0 xdut.xcore.xgm.tail 0 1
-egp  pg_p  0 xdut.xcore.xgm.g_p  0 1
-egn  pg_n  0 xdut.xcore.xgm.g_n  0 1
+etl  ptail 0 xdut.xcore.tail 0 1
+egp  pg_p  0 xdut.xcore.g_p  0 1
+egn  pg_n  0 xdut.xcore.g_n  0 1
 edp  pd_p  0 xdut.xcore.d_p      0 1
 edn  pd_n  0 xdut.xcore.d_n      0 1
-evb  pvbn  0 xdut.vbn            0 1
+evb  pvbn  0 iref                0 1
 
 * pair halves and one tail unit, sized as in gm
 xpp pd_p pg_p ptail 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8

@@ -18,10 +18,10 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(if_p) v(if_n) v(xdut.xcore.xgm.g_p) v(xdut.xcore.xgm.g_n)
+save v(if_p) v(if_n) v(xdut.xcore.g_p) v(xdut.xcore.g_n)
 tran 4p 1.2u 200n 4p
 let vif = v(if_p) - v(if_n)
-let vgate = v(xdut.xcore.xgm.g_p) - v(xdut.xcore.xgm.g_n)
+let vgate = v(xdut.xcore.g_p) - v(xdut.xcore.g_n)
 wrdata if2m.dat vif vgate
 .endc
 .end

@@ -21,7 +21,7 @@
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(cmp_q) v(xdut.det_p) v(xdut.det_n) v(vdd)
-+ v(xdut.xcore.xgm.g_p) v(xdut.xcore.xgm.g_n)
++ v(xdut.xcore.g_p) v(xdut.xcore.g_n)
 
 * timing, s
 let t_read1 = 7e-6
@@ -42,7 +42,7 @@ foreach n $st_index
   meas tran vdd_level avg v(vdd) from=0 to=1e-6
 
   let vif = v(if_p) - v(if_n)
-  let vgate = v(xdut.xcore.xgm.g_p) - v(xdut.xcore.xgm.g_n)
+  let vgate = v(xdut.xcore.g_p) - v(xdut.xcore.g_n)
   let ddet = v(xdut.det_p) - v(xdut.det_n)
   let if_c = vif*cos(w_if*time)
   let if_s = vif*sin(w_if*time)

@@ -20,16 +20,20 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
+* bulk driver nets from the core's own instance name, which the sign-off
+* renames with the core's other nets when the core is extracted
+set bd_p = xcore.xbd_p.
+set bd_n = xcore.xbd_n.
+save v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
-+ v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)
-+ v(xdut.xcore.xbd_p.o1) v(xdut.xcore.xbd_p.o2) v(xdut.xcore.xbd_n.o2)
++ v(xdut.pw_p) v(xdut.pw_n) v(if_p) v(if_n)
++ v(xdut.{$bd_p}o1) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
 + v(xdut.xenvdet.vbd) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn) v(xdut.det_p) v(xdut.det_n)
 tran 1n 30u 0 2n uic
-wrdata startup.dat v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
+wrdata startup.dat v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
-+ v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)
-+ v(xdut.xcore.xbd_p.o1) v(xdut.xcore.xbd_p.o2) v(xdut.xcore.xbd_n.o2)
++ v(xdut.pw_p) v(xdut.pw_n) v(if_p) v(if_n)
++ v(xdut.{$bd_p}o1) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
 + v(xdut.xenvdet.vbd) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn) v(xdut.det_p) v(xdut.det_n)
 .endc
 .end

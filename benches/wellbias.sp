@@ -14,8 +14,11 @@
 
 .control
 set num_threads=1
-save v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(xdut.xcore.d_p) v(xdut.xcore.d_n) i(vdd)
-+ v(xdut.xcore.xbd_p.o2)
+* bulk driver net from the core's own instance name, which the sign-off
+* renames with the core's other nets when the core is extracted
+set bd_p = xcore.xbd_p.
+save v(xdut.pw_p) v(xdut.pw_n) v(xdut.xcore.d_p) v(xdut.xcore.d_n) i(vdd)
++ v(xdut.{$bd_p}o2)
 
 * RF at -20 dBm is 63 mV of differential EMF amplitude, 31.6 mV a half
 let vfwd_max = -1
@@ -54,8 +57,8 @@ foreach n 1 2 3 4 5 6 7
   * forward voltage of both wells
   let d_sum = v(xdut.xcore.d_p) + v(xdut.xcore.d_n)
   let src_low = (d_sum - abs(v(xdut.xcore.d_p) - v(xdut.xcore.d_n)))/2
-  let fwd_p = v(xdut.xcore.pw_p) - src_low
-  let fwd_n = v(xdut.xcore.pw_n) - src_low
+  let fwd_p = v(xdut.pw_p) - src_low
+  let fwd_n = v(xdut.pw_n) - src_low
   meas tran fwd_p_max max fwd_p
   meas tran fwd_n_max max fwd_n
   let fwd = (fwd_p_max + fwd_n_max + abs(fwd_p_max - fwd_n_max))/2
@@ -71,9 +74,9 @@ foreach n 1 2 3 4 5 6 7
   let idd_ma = -1e3*idd
   echo "idd_case{$n}_ma = $&idd_ma"
   if $n = 7
-    meas tran well_pp pp v(xdut.xcore.pw_p) from=100e-9 to=$&t_stop
+    meas tran well_pp pp v(xdut.pw_p) from=100e-9 to=$&t_stop
     let well_pp_10m = 1e3*well_pp
-    meas tran drv_pp pp v(xdut.xcore.xbd_p.o2) from=100e-9 to=$&t_stop
+    meas tran drv_pp pp v(xdut.{$bd_p}o2) from=100e-9 to=$&t_stop
     let drv_swing_10m_mv = 1e3*drv_pp
     let idd_10m = idd_ma
   end

@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(lo_p) v(xdut.xcore.xgm.g_p) v(xdut.xcore.xgm.g_n) v(xdut.xcore.pw_p)
+save v(if_p) v(if_n) v(lo_p) v(xdut.xcore.g_p) v(xdut.xcore.g_n) v(xdut.pw_p)
 
 * windows after five well time constants and the IF filter
 let t_settle = 40e-9
@@ -31,7 +31,7 @@ foreach bulk $bulk_list
 
     * IF shift and gate phasor
     let vif = v(if_p) - v(if_n)
-    let vgate = v(xdut.xcore.xgm.g_p) - v(xdut.xcore.xgm.g_n)
+    let vgate = v(xdut.xcore.g_p) - v(xdut.xcore.g_n)
     let gate_c = vgate*cos(w_lo*time)
     let gate_s = vgate*sin(w_lo*time)
     meas tran dc avg vif from=$&t_settle to=$&t_end
@@ -42,12 +42,12 @@ foreach bulk $bulk_list
     set gs_$run = "$&gate_si"
 
     * well settled and in phase
-    meas tran well_first avg v(xdut.xcore.pw_p) from=$&t_settle to=$&t_mid
-    meas tran well_second avg v(xdut.xcore.pw_p) from=$&t_mid to=$&t_end
+    meas tran well_first avg v(xdut.pw_p) from=$&t_settle to=$&t_mid
+    meas tran well_second avg v(xdut.pw_p) from=$&t_mid to=$&t_end
     let drift = abs(well_second - well_first)
     set drift_$run = "$&drift"
-    let well_c = v(xdut.xcore.pw_p)*cos(w_lo*time)
-    let well_s = v(xdut.xcore.pw_p)*sin(w_lo*time)
+    let well_c = v(xdut.pw_p)*cos(w_lo*time)
+    let well_s = v(xdut.pw_p)*sin(w_lo*time)
     let lo_c = v(lo_p)*cos(w_lo*time)
     let lo_s = v(lo_p)*sin(w_lo*time)
     meas tran well_ci integ well_c from=$&t_settle to=$&t_end

@@ -59,16 +59,4 @@ xcpad vss pw sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xrwa  pw s_a vss sky130_fd_pr__res_high_po w=0.35 l=23.35
 xrwb  pw s_b vss sky130_fd_pr__res_high_po w=0.35 l=23.35
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-* MIM bottom plates (10 %) sit on the driven side of each cap
-cw_lo  lo  vss 6f
-cw_g1  g1  vss 2f
-cw_o1  o1  vss 9f
-cw_g2  g2  vss 2f
-cw_o2  o2  vss 9f
-cw_n2  n2  vss 2f
-cw_pw  pw  vss 4f
-
 .ends bulkdrv

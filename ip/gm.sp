@@ -5,30 +5,29 @@
 * bias vlob, so the tail, the pair and the switches keep their saturation
 * margins together as the corner moves the thresholds.
 
-.subckt gm rf_p rf_n d_p d_n iref vbn vlob vdd vss
+.subckt gm rf_p rf_n d_p d_n g_p g_n tail vg iref vlob vdd vss
 
 * reference, 100 uA from the bench
 * W 20 L 1: saturated from 0.15 V, long for the mirror ratio
-xmref iref vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* diode tie, estimated 1 ohm of strap, and decoupling, 0.8 pF
-* No resistor between drain and gate: with the bench's current source it
-* made a second pole in the diode loop and left about 3 degrees of margin.
-rw_tie iref vbn 1
-xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* mirror gate decoupling, 0.8 pF
+* Drain and gate are one net: a resistor between them made a second pole
+* in the diode loop with the bench's current source, 3 degrees of margin.
+xcvbn iref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * tail, ten reference units for 1.0 mA
-xmt1  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt2  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt3  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt4  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt5  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt6  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt7  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt8  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt9  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmt10 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt1  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt2  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt3  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt4  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt5  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt6  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt7  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt8  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt9  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt10 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * input pair
 * W 40 L 0.25: gm/ID near 9 at 105 C; L 0.25 halves gds, which at L 0.15
@@ -52,7 +51,7 @@ xrg_n vg g_n vss sky130_fd_pr__res_high_po w=0.35 l=28
 * pmos mirror of iref, 100 uA a branch
 * W 160 L 1: VDSAT near 0.12 V, so the vlob branch keeps its current with
 * 0.2 V across it at 1.62 V
-xmpm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpm vbp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
 + ad=23.2 as=26.1 pd=164.6 ps=185.2
 xmps vg  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
@@ -82,17 +81,5 @@ xmrb xrep vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 * decoupling, 0.8 pF each
 xcvg vg   vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvl vlob vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* estimated wire loads
-cw_rp  rf_p vss 320f
-cw_rn  rf_n vss 320f
-cw_gp  g_p  vss 10f
-cw_gn  g_n  vss 10f
-cw_dp  d_p  vss 15f
-cw_dn  d_n  vss 15f
-cw_tl  tail vss 20f
-cw_vbn vbn  vss 40f
-cw_vg  vg   vss 40f
-cw_vl  vlob vss 40f
 
 .ends gm

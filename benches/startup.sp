@@ -22,24 +22,30 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* nets inside the core's blocks from the core's own instance name, which
+* the sign-off renames with the core's other nets when the core is extracted
+set bd_p = xcore.xbd_p.
+set bd_n = xcore.xbd_n.
+set gm = xcore.xgm.
+set quad = xcore.xquad.
 * mixer path, switch-gate bias, then every detector node
-save v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
+save v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
-+ v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)
-+ v(xdut.xcore.xbd_p.o1) v(xdut.xcore.xbd_p.o2) v(xdut.xcore.xbd_n.o2)
-+ v(xdut.xcore.vlob) v(xdut.xcore.xquad.lg_p) v(xdut.xcore.xquad.lg_n)
-+ v(xdut.xcore.xgm.vbp) v(xdut.xcore.xgm.xrep) v(xdut.xcore.xgm.arep)
++ v(xdut.pw_p) v(xdut.pw_n) v(if_p) v(if_n)
++ v(xdut.{$bd_p}o1) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
++ v(xdut.xcore.vlob) v(xdut.{$quad}lg_p) v(xdut.{$quad}lg_n)
++ v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep)
 + v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)
 + v(xdut.xenvdet.f2p) v(xdut.xenvdet.f2n) v(xdut.xenvdet.f3p) v(xdut.xenvdet.f3n)
 + v(xdut.xenvdet.vbd) v(ith) v(xdut.xenvdet.srect) v(xdut.xenvdet.sref)
 + v(xdut.xenvdet.mp) v(xdut.xenvdet.mn) v(xdut.det_p) v(xdut.det_n)
 tran 1n 2u 0 2n uic
-wrdata startup.dat v(xdut.vbn) v(xdut.xcore.xgm.vg) v(xdut.xcore.xgm.tail)
+wrdata startup.dat v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
-+ v(xdut.xcore.pw_p) v(xdut.xcore.pw_n) v(if_p) v(if_n)
-+ v(xdut.xcore.xbd_p.o1) v(xdut.xcore.xbd_p.o2) v(xdut.xcore.xbd_n.o2)
-+ v(xdut.xcore.vlob) v(xdut.xcore.xquad.lg_p) v(xdut.xcore.xquad.lg_n)
-+ v(xdut.xcore.xgm.vbp) v(xdut.xcore.xgm.xrep) v(xdut.xcore.xgm.arep)
++ v(xdut.pw_p) v(xdut.pw_n) v(if_p) v(if_n)
++ v(xdut.{$bd_p}o1) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
++ v(xdut.xcore.vlob) v(xdut.{$quad}lg_p) v(xdut.{$quad}lg_n)
++ v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep)
 + v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)
 + v(xdut.xenvdet.f2p) v(xdut.xenvdet.f2n) v(xdut.xenvdet.f3p) v(xdut.xenvdet.f3n)
 + v(xdut.xenvdet.vbd) v(ith) v(xdut.xenvdet.srect) v(xdut.xenvdet.sref)

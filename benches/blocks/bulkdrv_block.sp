@@ -2,6 +2,10 @@ bulkdrv block bench: well phase, swing and forward voltage
 * ---------------------------------------------------------------------------
 * bulkdrv_block.sp    Bulk drivers on the quad, 2.44 GHz and 10 MHz
 * ---------------------------------------------------------------------------
+* The quad carries its own LO coupling caps and gate resistors, so its
+* gates rest at vlob as in the mixer. vlob comes from a gm cell used for
+* its replica alone: its pair drains sit on vdd and its inputs at ground,
+* while bench current sources stand in for the pair at the quad.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -9,10 +13,14 @@ bulkdrv block bench: well phase, swing and forward voltage
 .param f_lo=2.44e9
 
 .include ../../ip/models/junctions.spice
+.include ip/gm.sp
 .include ip/quad.sp
 .include ip/bulkdrv.sp
+.include ip/wells.sp
 
 * supplies
+* The drivers have their own supply source, so that their current can be
+* read apart from the bench's.
 vdd   vdd 0     {vdd}
 vdrv  vdd vddbd dc 0
 ven   en_s 0    {vdd}
@@ -24,6 +32,10 @@ vlon  lon_s 0 sin({lo_cm} 0.1 {f_lo} 0 0 180)
 rlop  lop_s lo_p 50
 rlon  lon_s lo_n 50
 
+* switch-gate bias from the replica in gm
+iref  vdd iref 100u
+xbias 0 0 vdd vdd bg_p bg_n btail bvg iref vlob vdd 0 gm
+
 * transconductor drains
 isp   d_p 0 dc 0.5m
 isn   d_n 0 dc 0.5m
@@ -31,14 +43,17 @@ isn   d_n 0 dc 0.5m
 cgm_p d_p 0 40f
 cgm_n d_n 0 40f
 
-* mixer loads
-xrlp  vdd out_p 0 sky130_fd_pr__res_high_po w=2.85 l=9.5
-xrln  vdd out_n 0 sky130_fd_pr__res_high_po w=2.85 l=9.5
+* mixer loads, as in ifbuf
+xrlp  vdd out_p 0 sky130_fd_pr__res_high_po w=2.85 l=9.3
+xrln  vdd out_n 0 sky130_fd_pr__res_high_po w=2.85 l=9.3
 
 * device under test
 xbd_p lo_p pw_p d_p d_n en vddbd 0 bulkdrv
 xbd_n lo_n pw_n d_p d_n en vddbd 0 bulkdrv
-xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vdd 0 quad
+xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vlob vdd 0 quad
+
+* well junctions of the drawn core
+xwells pw_p pw_n vdd 0 wells
 
 .control
 set num_threads=1

@@ -19,5 +19,26 @@ non-physical parameters at some corners.
 3 Fix
 =====
 
-The stage nfet is one finger of 7 um, whose bin is sound at every corner
-run so far. A comment beside the device in the driver's schematic says why.
+At L 0.15 um the kit bins nfet_01v8 and pfet_01v8 by finger width with
+edges at, among others, 2, 3, 5 and 7 um. Every stage and enable device of
+the driver now has fingers of 5 to 7 um, or of 7 um and more, which are
+the two bins sound at every corner run so far. The fingers are listed in
+this table.
+
+========  ===============================  ============
+Instance  Device and size                  Finger
+========  ===============================  ============
+xmn1      nfet_01v8 10/0.15 um, nf 2       5 um
+xmp1      pfet_01v8 14/0.15 um, nf 2       7 um
+xmn2      nfet_01v8 12/0.15 um, nf 2       6 um
+xmp2      pfet_01v8 17/0.15 um, nf 3       5.67 um
+xmne      nfet_01v8 24/0.15 um, nf 4       6 um
+========  ===============================  ============
+
+The park pull-up xmpk is a pfet_01v8 of one 2 um finger, as before. No run
+of the driver stopped on a bin at the four corners of the specification
+(``signoff sim`` with the stability, wellbias, gain, headroom and
+bulkdrv_block benches, and bulkgain at tt) or at the crossings
+ff_highrc_hot and ff_highrc_cold (stability and wellbias), all on the
+schematic. A comment beside the stage devices in the driver's schematic
+says why the fingers stay in these bins.

@@ -5,15 +5,17 @@ bagwell-quad design review findings
 1 Scope
 =======
 
-This table keeps the faults found in the plan of the mixer before design
-work, and the cases found in a second reading of the plan, each with its
-failing case, severity, fix, and the test or run that covers it. Every
-figure here is from the schematic. Figures of the row benches (gain,
-bulkgain, wellbias, selftest, selftest_cases, bulkdrv_block) are from one
-``signoff run signoff/mixer.toml`` on this commit; the envdet block figure
-is from ``signoff sim signoff/mixer.toml envdet_block --corner tt``, and the
-ifbuf sink figure from the same command with ifbuf_block at ss_cold.
-What no run covers yet is said in its row and stands in the pending list.
+These tables keep the faults found in the plan of the mixer before design
+work, the cases found in later readings of the plan, the repairs found by
+running the first circuit, and the faults found in the changed bias and LO
+interface, each with its failing case, severity, fix, and the test or run
+that covers it. Sections 2 and 3 give the figures of the first circuit
+(schematic) where they explain the finding, and the run that now covers
+it. Sections 4 to 6 give the figures of this circuit, from the runs named
+in each row: ``signoff run signoff/mixer.toml`` and ``signoff run
+signoff/core.toml`` on the extracted core, and ``make crossings``
+(recorded in doc/runs/crossings.txt). What no run covers yet is said in
+its row and stands in the pending list.
 
 2 Findings of the first review
 ==============================
@@ -182,3 +184,232 @@ each with how it stands.
        the second read must fail (row selftest_lost_tone); at tt the
        detector falls from +20.5 mV to -12.9 mV. Driving the transient
        from selftest_seq itself is pending (seq_in_ngspice).
+
+4 Repairs found by running the first circuit
+============================================
+
+The nine repairs found by running the first circuit and reading its
+netlists are listed in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - R1
+     - The pair ran in triode at the hot corners (VDS 0.134 V against
+       VDSAT 0.182 V at ss_hot): the switch sources followed the fixed
+       1.25 V LO common mode, the tail followed an independent replica.
+     - blocks gain_lo600 at the hot corners
+     - Fixed. The LO is AC-coupled to the switch gates, which rest at
+       vlob; one replica stack in gm sets both vlob (a switch replica over
+       a headroom resistor) and the pair's gate bias vg (a pair replica),
+       over a common triode bottom whose drop rises with temperature like
+       the tail's VDSAT.
+     - Row headroom (project's own): least VDS - VDSAT of the pair and the
+       tail over ten LO periods at 400 and 600 mVpp, at least 50 mV at
+       every corner; @R1@
+   * - R2
+     - gain_lo600 was 4.50 dB at ss_hot and 3.39 dB at ff_hot; the aim is
+       6 dB at every corner and crossing.
+     - blocks gain_lo600
+     - Fixed at the four corners, short of the aim at one crossing. Budget
+       at ff_hot against the first circuit: saturated pair (+1.3 dB),
+       pair of 40/0.25 um, whose lower gds takes less of the signal current
+       from the switches (+1.4 dB), switches of 40 um (+0.6 dB).
+     - Rows gain_lo600 and function_tt; @R2@
+   * - R3
+     - The self-test window was off centre: the nominal tone read -0.5 mV
+       at ss_hot.
+     - blocks selftest
+     - Fixed. Nominal tone 50 mV EMF a half (-16.0 dBm), ith 1.5 uA, a
+       replica sink at 1.25 times the rectifier's density, lighter
+       detector filter. doc/notes/selftest_ss_hot.rst has the budget.
+     - Rows selftest, selftest_mismatch, selftest_margin (project's own,
+       at least 3.1 mV, three sigma of the detector and comparator
+       offsets), selftest_lo_stuck, selftest_lost_tone; @R3@
+   * - R4
+     - Stability was 58.96 degrees at ss_hot by voltage injection alone,
+       which overstates the margin where the inverter's output impedance
+       is not small against the feedback side.
+     - blocks stability
+     - Fixed. The stability bench breaks each stage at the inverter end of
+       its feedback resistor in a copy of the netlist at run time and
+       combines voltage and current injection (Middlebrook), so the drawn
+       cell keeps no probe and the method is the same on the schematic and
+       the extracted core. On the first circuit it gave 54.6 degrees at
+       ss_hot. Stage 1's second pole was stage 2's coupling cap, held near
+       a virtual ground by stage 2's own loop; stage 1 became the stronger,
+       lower-resistance stage (doc/notes/stability_ss_hot.rst).
+     - Row stability; tests/test_loopgain.py checks the combination
+       against a known return ratio; @R4@
+   * - R5
+     - Start-up took 13.7 to 22.5 us, set by the detector's coupling.
+     - blocks startup
+     - Fixed. det_en low holds the detector's coupling, re-bias and filter
+       nodes at their resting levels; the divider is three times stiffer.
+     - Row startup, with every detector node and the switch-gate bias
+       nodes printed; @R5@
+   * - R6
+     - The IF follower's sink kept 0.19 V at ss_cold at a small signal,
+       near 0.17 V with two -30 dBm tones, and a gain rise would take it
+       under 0.15 V.
+     - blocks iip3 at ss_cold
+     - Fixed apart from the gain. Followers of 240/0.15 um at about
+       0.15 mA have 0.09 V less VGS at ss_cold. IF common mode 0.305 V
+       (ss_cold) to 0.957 V (ff_hot), ifbuf block bench, schematic.
+     - Row ifbuf_sink_twotone (project's own, ss_cold); @R6@
+   * - R7
+     - The LO common mode was one value, 1.25 V, inside a window of about
+       60 mV at 1.62 V.
+     - blocks gain and pwell_forward at an LO level
+     - Fixed. The LO is AC-coupled, so the IP accepts a static common mode
+       of 0.3 to 1.3 V at every supply (case B1 bounds how fast it may
+       move).
+     - Rows gain_lo_cm (ss_hot, ff_hot) and pwell_forward_lo_cm (ff_hot,
+       ss_cold) at lo_cm 0.3 and 1.3 V; @R7@
+   * - R8
+     - On a fresh machine the test command ran the system Python, which has
+       no pytest.
+     - blocks CI
+     - Fixed. The Makefile builds a venv under build/ from
+       requirements.txt before any target that needs Python; .ci/run calls
+       make test with nothing installed beforehand.
+     - .ci/run on a clean clone with an empty HOME.
+   * - R9
+     - A change of the bias scheme or the LO interface changes the
+       architecture.
+     - process
+     - Done. The changed plan went to a fresh reading with the
+       specification only; its findings are section 6.
+     - Section 6.
+
+5 Cases of the review of those findings
+=======================================
+
+The five cases of the review of the first circuit's findings are listed in
+this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - A1
+     - An averaging filter fast enough to settle in 1 us leaves 15 % of
+       2 MHz ripple; an AC coupling that settles in 1 us has its corner at
+       the IF.
+     - blocks startup or selftest
+     - Fixed as R5: the detector is held at rest by det_en and released
+       by the self-test; the released detector is within 0.1 mV of one
+       never held at the first read, so the 7 us wait stands.
+     - startup; envdet_block (release_err_nom_mv at every corner).
+   * - A2
+     - With a fixed iref the load and the pair's gm/ID spread 4.1 dB from
+       ss_cold to ff_hot, so no spread budget can hold.
+     - blocks the gain budget
+     - Already handled: no spread target; at least 6 dB aimed at every
+       corner, and the self-test window budgeted on the 10 MHz gain
+       against the threshold resistor (R3).
+     - gain at every corner and crossing; selftest_margin.
+   * - A3
+     - ss devices with low passives at 1.62 V and 105 C keep ss_hot's
+       triode pair and lose the load's drop; the two-tone sink trough
+       limits a uniform gain rise.
+     - blocks gain at a crossing; iip3
+     - Fixed for the triode pair (R1) and for the follower room (R6).
+     - make crossings (gain at ss_lowrc_hot); ifbuf_sink_twotone.
+   * - A4
+     - A pair bias that tracks an average of the switch sources keeps only
+       1 to 13 mV at the LO crossings.
+     - blocks gain at 400 mVpp
+     - Fixed. vlob comes from a switch replica at the crossing's density,
+       not from an average, and the margin is judged over the whole LO
+       cycle.
+     - headroom at both LO levels.
+   * - A5
+     - Without the estimated 50 ohm taps the kit's deep n-well diode, with
+       picoohms of series resistance, lands across the supply and stalls
+       every transient that starts at rest.
+     - blocks every extracted row
+     - Fixed. Magic extracts neither well junction here, so ip/wells.sp,
+       written by layout/core.py from the drawn areas, puts both junctions
+       of each deep n-well beside the core with the tie to vdd that the
+       drawn n-tap ring gives (79 ohm from the kit's sheet resistances).
+     - startup on the extracted core from rest; core.toml's rebuilt check
+       keeps ip/wells.sp equal to the drawing.
+
+6 Review of the changed bias and LO interface
+=============================================
+
+The changed plan (AC-coupled LO, replica bias of the pair and the switch
+gates, detector enable, wider followers) was read against the
+specification alone, by hand and with single-device runs of the kit. Its
+findings are listed in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - B1
+     - A step of the LO's common mode reaches the switch gates almost
+       whole (0.96 of it) and decays in about 0.1 us: starting an LO at
+       1.3 V would lift the gates above vdd, stopping it would turn every
+       switch off and forward-bias the wells.
+     - blocks pwell_forward when the LO's common mode moves
+     - Stated as a condition: the LO's common mode is static (present from
+       power-up, slew at most 0.3 V/us); the LO starts and stops by its
+       amplitude. The benches drive it so.
+     - wellbias cases LO start and no LO; pwell_forward_lo_cm.
+   * - B2
+     - No DC block between the L-section and the pair's gates.
+     - would void the bias
+     - Wrong for the circuit: gm carries 3.2 pF MIMs in series with each
+       gate; the plan that was read left them out.
+     - gain (gate bias printed as gate amplitude).
+   * - B3
+     - The LO gates settle more slowly than the plan said (132 ns at
+       ss_hot with 45 kohm).
+     - blocks startup at ss_hot
+     - Fixed: 34 kohm bias resistors.
+     - startup prints lg_p and lg_n.
+   * - B4
+     - ss_cold is not the worst corner for IIP3: the pair alone gives
+       -8.6 dBm at ff with high passives, 1.98 V, -40 C.
+     - risks iip3
+     - Still open, and listed: the model, not built yet, must be judged at
+       that crossing too.
+     - Pending (model).
+   * - B5
+     - Wider followers at a lower current cost about 0.1 dB of gain at the
+       weakest crossing.
+     - risks gain at a crossing
+     - Accepted: the follower room at ss_cold was the aim; the gain at that
+       crossing is in section 4 (R2).
+     - make crossings.
+   * - B6
+     - The pmos feeding vlob left triode at 1.62 V (80 uA at ss_hot), so
+       the pair's margin followed vdd; the headroom resistor is 3 kohm,
+       not 2.
+     - risks headroom at 1.62 V
+     - Fixed: pmos mirror of 160/1 um per branch; the resistor was set
+       from runs (now 0.35 x 1.5 um).
+     - headroom at the 1.62 V corners and crossings.
+   * - B7
+     - A single 160 um nfet_01v8 has no model bin.
+     - blocks the IF buffer deck
+     - Fixed: the followers are 240 um in 24 fingers of 10 um.
+     - ifbuf_twotone runs at every corner.

@@ -73,6 +73,11 @@ xrwb  pw s_b vss sky130_fd_pr__res_high_po w=0.35 l=23.35
 * A large well swing pumps the well DC up through the junction; at ff,
 * 1.98 V, -40 C and 600 mVpp it sat 19 mV above the lower source. The
 * offset, a ratio of like resistors, costs 0.04 dB of bulk step at tt.
-xrpd  pw vss vss sky130_fd_pr__res_high_po w=0.35 l=257
+* Four equal segments, 257 um in all, as drawn: one straight run would
+* be twice the core's height. Each segment adds a contact head.
+xrpd1 pw  pd1 vss sky130_fd_pr__res_high_po w=0.35 l=64.25
+xrpd2 pd1 pd2 vss sky130_fd_pr__res_high_po w=0.35 l=64.25
+xrpd3 pd2 pd3 vss sky130_fd_pr__res_high_po w=0.35 l=64.25
+xrpd4 pd3 vss vss sky130_fd_pr__res_high_po w=0.35 l=64.25
 
 .ends bulkdrv

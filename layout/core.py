@@ -23,13 +23,14 @@ import gdstk
 # ---------------------------------------------------------------------------
 # As in ip/gm.sp, ip/quad.sp and ip/bulkdrv.sp. MOS: total W, L, fingers in
 # um; resistors: res_high_po 0.35 um wide, L in um; MIMs: square side in um.
+# xrpd: L of each series segment, and their count.
 GM = dict(xmref=(20, 1, 2), xmt=(20, 1, 2), xmpm=(20, 1, 2), pair=(40, 0.25, 8),
           xmpd=(160, 1, 16), xmrg=(8, 0.25, 2), xmrs=(24, 0.15, 4), xmrb=(6.4, 1, 1),
           xrg=28, xrh=1.5, xcin=40, xcvbn=20, xcvg=20, xcvl=20)
 QUAD = dict(switch=(40, 0.15, 8), xcl=32, xrl=30)
-BULKDRV = dict(xmn1=(5, 0.15, 1), xmp1=(10, 0.15, 2), xmn2=(7, 0.15, 1), xmp2=(14, 0.15, 2),
-               xmne=(14, 0.15, 4), xmpk=(2, 0.15, 1), xrf1=7.3, xrf2=3.29, xrw=23.35,
-               xcin=3.87, xcc=3.87, xcout=5.48, xcpad=3.16)
+BULKDRV = dict(xmn1=(10, 0.15, 2), xmp1=(14, 0.15, 2), xmn2=(12, 0.15, 2), xmp2=(17, 0.15, 3),
+               xmne=(24, 0.15, 4), xmpk=(2, 0.15, 1), xrf1=1.7, xrf2=2.78, xren=52.71, xrw=23.35,
+               xrpd=(64.25, 4), xcin=6.56, xcc=5.33, xcen=9.85, xcout=6.05, xcpad=3.16)
 
 # ---------------------------------------------------------------------------
 # Kit layers and rules
@@ -257,7 +258,7 @@ X_G = 18800                 # m3 of each pair gate down to its RF MIM
 X_RG = 22800                # gate bias resistors
 X_CIN = 25000               # inner edge of the RF MIMs
 Y_VDD, Y_VSS = 6980, 1500   # m2 from the spines to the quad rings and drivers
-Y_LO, Y_EN = 25500, 47000   # m4 of each LO into its driver, and of bulk_en
+Y_LO, Y_EN = 25000, 46400   # m4 of each LO into its driver; bulk_en and xren
 
 
 def ring(d, wd, hd):
@@ -586,18 +587,22 @@ def decaps(d, y_tap):
 
 def bulkdrv(d, sx, lo_end, yw, wd):
     """One bulk driver, local x outward from X_BD: xrwa and xrwb run
-    inward below it to the source buses; the pw MIMs (xcout, xcpad) share
-    one plate; nmos and pmos rows meet on six m2 tracks."""
+    inward below it to the source buses; nmos and pmos rows meet on six m2
+    tracks; the MIMs stand in one column (the pw pair on one plate, xcc,
+    xcin, xcen) with xrpd's segments under it; xren runs along bulk_en
+    above the LO MIMs."""
     b = BULKDRV
     # o1 kept off g2 and g1, whose coupling to it costs loop margin
-    track = dict(o2=11100, g2=12500, n2=13500, o1=14500, en=15500, g1=16500)
+    track = dict(o2=11100, g2=12500, n2=13500, o1=14500, ens=15500, g1=16500)
     yn, yp = 9800, 18000
     ntap = yp + max(fingers(b[k])[0] for k in ("xmp1", "xmp2", "xmpk")) + 1300
     d.at(sx * X_BD, 0, sx)
     points = {net: [] for net in track}
 
-    def device(x0, name, kind, nets, gate):
+    def device(x0, name, kind, first, second, gate):
+        """Columns alternate first, second from the left."""
         wf, l, n = fingers(b[name])
+        nets = [(first, second)[i % 2] for i in range(n + 1)]
         y0, ys = (yn - wf, yn + GAP) if kind == "n" else (yp, yp - GAP - 330)
         cols = {}
         for i, net in enumerate(nets):
@@ -619,13 +624,13 @@ def bulkdrv(d, sx, lo_end, yw, wd):
         return px + 250 + 700
 
     x = 1000
-    x = device(x, "xmn2", "n", ["o2", "n2"], "g2")
-    x = device(x, "xmne", "n", ["vss", "n2"] * (b["xmne"][2] // 2) + ["vss"], "en")
-    xn = device(x, "xmn1", "n", ["o1", "vss"], "g1")
+    x = device(x, "xmn2", "n", "n2", "o2", "g2")
+    x = device(x, "xmne", "n", "vss", "n2", "ens")
+    xn = device(x, "xmn1", "n", "vss", "o1", "g1")
     x = xn + 500
-    x = device(x, "xmp2", "p", ["vdd", "o2", "vdd"], "g2")
-    x = device(x, "xmpk", "p", ["o2", "vdd"], "en")
-    xp = device(x, "xmp1", "p", ["vdd", "o1", "vdd"], "g1")
+    x = device(x, "xmp2", "p", "vdd", "o2", "g2")
+    x = device(x, "xmpk", "p", "o2", "vdd", "ens")
+    xp = device(x, "xmp1", "p", "vdd", "o1", "g1")
     d.box("nwell", xn - 200, yp - 1200, xp - 200, ntap + 600)
     d.tap(xn + 300, ntap - 205, xp - 700, ntap + 205, "n")
     d.wire("m1", 500, ntap, xn + 300, ntap, 290)
@@ -643,11 +648,10 @@ def bulkdrv(d, sx, lo_end, yw, wd):
     d.stack(xr1, track["o1"], "m1", "m4")
     d.centred("via1", xr1, track["g1"], 150)
     points["o1"].append(xr1)
-    xg1 = xr1 + 900
-    points["g1"].append(xg1)
+    points["g1"].append(xr1)
     # MIMs
     cx = xr1 + 2300
-    co, cp, cc, ci = (nm(b[k]) for k in ("xcout", "xcpad", "xcc", "xcin"))
+    co, cp, cc, ci, ce = (nm(b[k]) for k in ("xcout", "xcpad", "xcc", "xcin", "xcen"))
     d.mim(cx, 3500, co, co, "w")
     d.mim(cx + co + 1000, 3500, cp, cp, "")
     d.box("m3", cx - 500, 3000, cx + co + 1500 + cp, 3500 + max(co, cp) + 500)
@@ -655,6 +659,9 @@ def bulkdrv(d, sx, lo_end, yw, wd):
     d.mim(cx, ycc, cc, cc, "w")
     yci = ycc + cc + 2200
     d.mim(cx, yci, ci, ci, "s")
+    yce = yci + ci + 2200
+    d.mim(cx, yce, ce, ce, "")
+    edge = cx + max(co + 1000 + cp, ci, ce) + 500
     points["g2"].append(cx - 250)
     assert ycc - 435 < track["g2"] < ycc + cc + 435
     d.wire("m4", xr1, track["o1"], cx + 400, track["o1"], 500)
@@ -664,32 +671,58 @@ def bulkdrv(d, sx, lo_end, yw, wd):
     d.wire("m4", xo, track["o2"], xo, ycc - 1300, 500)
     d.wire("m4", xo, ycc - 1300, cx + 1000, ycc - 1300, 500)
     d.wire("m4", cx + 1000, ycc - 1300, cx + 1000, 3500 + co - 400, 500)
+    # vss to the top plates of xcpad and xcen, up the column's free side
     xpad = cx + co + 1000 + cp // 2
-    d.wire("m4", xpad, 3900, xpad, Y_VSS, 500)
+    assert max(co, cc, ci) + 450 < xpad - cx < ce - 450
+    d.wire("m4", xpad, Y_VSS, xpad, yce + 400, 500)
     d.stack(xpad, Y_VSS, "m1", "m4")
-    d.wire("m2", xg1, track["g1"], xg1, yci - 250, 370)
-    d.wire("m2", xg1, yci - 250, cx, yci - 250, 370)
+    # g1 up from xrf1's head to xcin
+    d.wire("m2", xr1, track["g1"], xr1, yci - 250, 370)
+    d.wire("m2", xr1, yci - 250, cx, yci - 250, 370)
+    # ens down beside the column to its track; capm.11 keeps unrelated m3
+    # 1.34 um from a MIM
+    xe = cx - 1600
+    points["ens"].append(xe)
+    d.stack(xe, track["ens"], "m2", "m3")
+    d.wire("m3", xe, track["ens"], xe, yce, 300)
+    d.wire("m3", xe, yce, cx, yce, 300)
     for net, y in track.items():
-        if net == "en":
-            points[net].append(1200)
         d.wire("m2", min(points[net]), y, max(points[net]), y, 370)
+    # xren along bulk_en, its ens head above xcen
+    l = nm(b["xren"])
+    inner, outer = d.res(Y_EN, cx + ce // 2 - 1080 - l, l, horizontal=True)
+    d.stack(outer, Y_EN, "m1", "m3")
+    d.wire("m3", outer, Y_EN, outer, yce + ce, 300)
+    d.stack(inner, Y_EN, "m1", "m4")
+    d.wire("m4", inner, Y_EN, -X_BD, Y_EN, 500)
+    # xrpd: straight segments side by side under the column, clear of the
+    # RF MIM, joined head to head; pw in at the first, vss at the last, their
+    # poly ending 1.3 um under the substrate tap
+    l, count = nm(b["xrpd"][0]), b["xrpd"][1]
+    assert count % 2 == 0
+    lanes = [edge - 635 - k * 2110 for k in range(count - 1, -1, -1)]
+    assert X_BD + lanes[0] - 635 > X_CIN + nm(GM["xcin"]) + 500
+    ends = [d.res(xl, -2160 - l, l) for xl in lanes]
+    for k in range(count - 1):
+        y = ends[k][k % 2]
+        d.wire("m1", lanes[k], y, lanes[k + 1], y, 290)
+    d.wire("m2", cx - 250, 3500, cx - 250, ends[0][1], 370)
+    d.wire("m2", cx - 250, ends[0][1], lanes[0], ends[0][1], 370)
+    d.centred("via1", lanes[0], ends[0][1], 150)
+    d.wire("m1", lanes[-1], ends[-1][1], lanes[-1], Y_VSS, 320)
     # substrate tap and supplies
-    d.tap(300, Y_VSS - 205, xpad + 600, Y_VSS + 205, "p")
+    d.tap(300, Y_VSS - 205, lanes[-1] + 500, Y_VSS + 205, "p")
     d.centred("via1", 800, Y_VSS, 150)
     d.stack(500, Y_VDD, "m2", "m3")
     d.wire("m3", 500, Y_VDD, 500, ntap, 300)
     d.stack(500, ntap, "m1", "m3")
-    # enable up to the m4 across the top
-    d.stack(1200, track["en"], "m2", "m3")
-    d.wire("m3", 1200, track["en"], 1200, Y_EN, 300)
-    d.stack(1200, Y_EN, "m3", "m4")
     # LO into xcin's top plate
     lx = lo_end[0] - X_BD
     d.wire("m2", lx, lo_end[1], -500, lo_end[1], 370)
     d.stack(-500, lo_end[1], "m2", "m4")
     d.wire("m4", -500, lo_end[1], -500, Y_LO, 500)
     d.wire("m4", -500, Y_LO, cx + ci // 2, Y_LO, 500)
-    d.wire("m4", cx + ci // 2, Y_LO, cx + ci // 2, yci + ci - 400, 500)
+    assert yci + 450 < Y_LO < yci + ci - 450
     # well: the p-well bar from the deep n-well, and xrwa, xrwb below
     d.wire("m2", XG + wd + 1500 - X_BD, yw, cx - 250, yw, 370)
     l = nm(b["xrw"])
@@ -704,7 +737,7 @@ def bulkdrv(d, sx, lo_end, yw, wd):
     d.stack(inner - 700, -5310, "m1", "m2")
     d.wire("m2", inner - 700, -5310, inner - 700, D_N, 370)
     d.at(0, 0)
-    return cx + max(co + 1000 + cp, ci)
+    return edge
 
 
 def rf_caps(d, yt, yb, vg_bus):
@@ -817,7 +850,7 @@ def plot(cell, path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("core, drawn layout (generated by layout/core.py)", fontsize=9)
-    axes.legend(loc="upper left", fontsize=6, ncol=4, framealpha=0.8)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.09), fontsize=6, ncol=6, frameon=False)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -867,7 +900,6 @@ def draw():
         d.wire("m4", sx * X_VDD, ntap, sx * X_VDD, Y_VDD, 500)
         d.stack(sx * X_VDD, Y_VDD, "m2", "m4")
         d.wire("m2", sx * (XG + wd - 350), Y_VDD, sx * (X_BD + 500), Y_VDD, 370)
-    d.wire("m4", -(X_BD + 1200), Y_EN, X_BD + 1200, Y_EN, 500)
     d.label("m4", "bulk_en", 0, Y_EN)
     # bulk drivers
     for sx, lo_end in ((-1, strips[0]), (1, strips[1])):

@@ -8,9 +8,8 @@ Drawn core layout, note
 The core (transconductor, quad and both bulk drivers) is drawn by one
 script, layout/core.py, run by ``make layout``, which writes the GDS, the
 plot below and the well junctions of ip/wells.sp. The cell measures
-144.4 x 127.7 um, 18,429 um2 (the lvs check's core.area_um2), most of it
-MIM. Its blocks are placed as in
-this table, with x = 0 the quad's axis.
+148.2 x 127.4 um, 18,879 um2 (the lvs check's core.area_um2), most of it
+MIM. Its blocks are placed as in this table, with x = 0 the quad's axis.
 
 =====================  ==========================================================
 Block                  Place and arrangement
@@ -30,14 +29,30 @@ pmos mirror            xmpd, xmps, xmpl in two rows of ABCCBA ABCCBA about one n
 replica, decoupling    below the mirror; the three 0.8 pF MIMs share one vss plate
 RF MIMs, xrg           40 x 40 um either side of gm, bottom plate on the gate
 bulk drivers           beyond the LO MIMs, mirrored about the axis: nmos and pmos
-                       rows meeting on six m2 tracks, the pw MIMs on one plate,
-                       xrwa and xrwb running inward to the source buses
+                       rows meeting on six m2 tracks; one MIM column outside them
+                       (xcout and xcpad on one pw plate, xcc, xcin, xcen); xrpd's
+                       four segments under the column; xrwa and xrwb running
+                       inward to the source buses
+enable filters         each xren a straight 52.71 um run along the top edge, from
+                       bulk_en, 13.4 um off the axis, to its ens head above xcen
 =====================  ==========================================================
 
 Supplies reach the blocks by m4 spines beside gm (vdd, vss) and m2 lines to
-the wells' rings and the drivers; bulk_en crosses above the LO MIMs in m4.
-The sizes stand in a table at the head of the script, one entry a device,
+the wells' rings and the drivers; bulk_en runs in m4 above the LO MIMs only
+between the two xren heads. The top plates of xcpad and xcen share one m4
+line to the driver's substrate tap. The sizes stand in a table at the head
+of the script, one entry a device (for xrpd, a segment and their count),
 and the bulk drivers are placed from those sizes.
+
+The well pull-down xrpd is 257 um of res_high_po. In one straight run it
+would be about twice the core's height, so it is drawn as four straight
+segments of 64.25 um side by side under the MIM column, outside the RF
+MIM's footprint, joined head to head in m1: pw enters at the innermost and
+vss leaves at the outermost, both at the top. ip/bulkdrv.sp writes the same
+four segments (xrpd1 to xrpd4), so the extracted netlist and the schematic
+carry the same contact heads. The sign-off's LVS joins each string into one
+257 um resistor before it compares sizes; a trial schematic 10 um short in
+all failed as L=247 against 257 um.
 
 .. image:: ../plots/core_layout.png
 
@@ -70,19 +85,23 @@ note on deep n-well diodes); the start-up bench runs from rest with it.
 ============
 
 Magic's capacitance-only extraction, as the sign-off runs it, holds
-1,315 fF of wiring. Most of it lies between the plates of the MIMs and
+1,376 fF of wiring. Most of it lies between the plates of the MIMs and
 their own m4 and m3, in parallel with the capacitors: 138 fF between
 rf_p and g_p, 90 fF between lo_p and lg_p. The loads that matter are in
-this table, per net, from ``signoff extract signoff/core.toml core``.
+this table, per net, from the pex netlist of section 4's run (extracted).
 
 =========================  ===========  ====================================
 Net                        Wiring (fF)  Of which
 =========================  ===========  ====================================
-g_p, g_n                   180          35 to vss (bottom plate), rest to rf
+g_p, g_n                   180, 178     35 and 34 to vss (bottom plate), rest
+                                        to rf
 d_p, d_n                   36, 37       buses and stripes
-lg_p (switch gate)         102          90 to lo_p, 4 to vss
-pw_p, pw_n                 31           taps, bar and driver plates
-bulk driver o1, g1, g2     9.0, 8.3, 9.3
+lg_p (switch gate)         102          90 to lo_p, 5 to vss
+pw_p, pw_n                 34           12 to vdd, 11 to vss, 4 to o2
+bulk driver o1             12.0         3.7 to g2 (beside xcc), 1.0 to ens
+bulk driver g1             12.8         4.3 to lo (beside xcin), 1.8 to ens
+bulk driver g2             12.1         3.7 to o1 (beside xcc)
+bulk driver ens            20.5         15.7 to vss, mostly xcen's plate
 =========================  ===========  ====================================
 
 4 Checks
@@ -95,10 +114,12 @@ the results of this table.
 Check     Result
 ========  ==================================================================
 drc       no violation in the kit's KLayout deck nor in Magic's full rules
-lvs       Magic and netgen match 67 devices and 12 ports uniquely (64
-          after parallel devices are merged and shorted dummies dropped)
-pex       capacitance only, 1,315 fF of wiring (core.wiring_fF)
-spec      pwell_forward met at all four corners, worst 0.215 V at ff_hot
+lvs       Magic and netgen match the schematic's 76 devices and 12 ports
+          uniquely (61 devices and 36 nets in netgen, after each xrpd's
+          segments are joined, parallel devices merged and shorted
+          dummies dropped)
+pex       capacitance only, 1,376 fF of wiring (core.wiring_fF)
+spec      pwell_forward met at all four corners, worst 0.132 V at ff_hot
 rebuilt   ip/wells.sp equals the script's fresh copy
 faults    pwell_taps_joined (both wells' tap bars drawn to the axis, where
           they meet) turns lvs from a match into a failure
@@ -107,29 +128,50 @@ faults    pwell_taps_joined (both wells' tap bars drawn to the axis, where
 5 Figures on the extracted core
 ===============================
 
-Every figure of this table is from the extracted core: the first row from
-the full run of section 4 (core_wellbias deck), the others from ``signoff
-sim signoff/mixer.toml BENCH --corner C`` at the corners named.
+The figures of this section are on the drawn core with the resized bulk
+drivers, extracted (capacitance only). The mixer's other cells (ifbuf,
+envdet, strongarm) are schematics, so the sign-off prints these rows as
+met on the schematic. The first row is from the full run of section 4
+(core_wellbias deck); the others are from ``signoff sim
+signoff/mixer.toml BENCH --corner C``, one bench a run, at the corners
+named. They are listed in this table.
 
-======================================  =====  ======  ======  ======  =====
-Row (bench)                             tt     ss_cold ss_hot  ff_hot  limit
-======================================  =====  ======  ======  ======  =====
-pwell_forward, core alone (V)           0.214  0.196   0.178   0.215   0.3
-pwell_forward, mixer (wellbias) (V)     0.214                          0.3
-stability, worst margin (deg)           61.0   74.7    56.6    73.8    60
-startup, all nodes (ns)                 17255          22009           1000
-startup, mixer path: tail (ns)          571            722
-headroom (mV)                           170.6                          50
-gain_lo600 (dB)                         9.16                           5
-======================================  =====  ======  ======  ======  =====
+======================================  =====  =======  ======  ======  =====
+Row (bench)                             tt     ss_cold  ss_hot  ff_hot  limit
+======================================  =====  =======  ======  ======  =====
+pwell_forward, core alone (V)           0.122  0.109    0.098   0.132   0.3
+pwell_forward, mixer (wellbias) (V)                             0.153   0.3
+bulk_delta (bulkgain) (dB)              1.38                            1.0
+stability, worst margin (deg)           69.56           67.47           60
+startup, all nodes (ns)                        857                      1000
+gain_lo600 (gain) (dB)                                  7.76    6.49    5
+======================================  =====  =======  ======  ======  =====
 
-The start-up row is still set by the detector's coupling nodes, as on the
-schematic; the bulk drivers settle in 20 ns and the wells in 0.43 us at tt.
-The gain at tt is 1.47 dB above the schematic's 7.69 dB. The drawn
-p-wells are 82 um2 each against the 224 um2 that the schematic assumed,
-and the schematic's estimated wire loads are gone; which of these gives
-the step is not isolated yet, and the other corners are not run on the
-extracted core yet.
+The wellbias and gain figures are the same at both ends of the LO
+common-mode range (lo_cm 0.3 and 1.3 V). The bulkgain run at tt gives 7.77
+dB with the drive on and 6.39 dB with it off, a well swing of 122.9 mV and
+a well phase error of -21.8 degrees. Start-up at ss_cold is set by the
+detector (det_n, 857 ns); the bulk drivers settle in 19 ns, the wells in
+416 ns and the tail in 638 ns.
+
+The margins of each stage are listed in this table, extracted against the
+schematic (the same command with ``--schematic``). The two drivers give the
+same figures; the second figure of each cell is the unity-gain frequency in
+GHz.
+
+=======  ===============  ===============  ===============  ===============
+Corner   Stage 1,         Stage 2,         Stage 1,         Stage 2,
+         extracted        extracted        schematic        schematic
+=======  ===============  ===============  ===============  ===============
+tt       69.73 deg, 1.35  69.56 deg, 1.30  71.58 deg, 1.49  73.05 deg, 1.54
+ss_hot   67.47 deg, 0.87  67.50 deg, 0.91  68.63 deg, 0.96  71.22 deg, 1.07
+=======  ===============  ===============  ===============  ===============
+
+The wiring costs stage 1 from 1.2 to 1.9 degrees and stage 2 from 3.5 to
+3.7 degrees. Every loop keeps more than 62 degrees, so no coupling is
+chased on this drawing. Not run on it yet: gain at tt and ss_cold,
+headroom, stability at ss_cold and ff_hot, start-up at tt and ss_hot, and
+the mixer's pwell_forward at tt, ss_cold and ss_hot.
 
 6 Design failures met
 =====================
@@ -144,7 +186,8 @@ signoff/mixer.toml stability --corner tt``). Taking the bulk drivers'
 wiring capacitors out of that netlist one net at a time gave back 2.2
 degrees for o1, 1.3 for g2 and 0.9 for g1. The tracks now run 1.0 um apart
 in the order o2, g2, n2, o1, en, g1, so o1 is beside neither gate; the
-margin is 61.0 degrees at tt.
+margin of that driver came to 61.0 degrees at tt. The resized driver keeps
+the order, with the filtered enable ens on the en track.
 
 6.2 Probes inside the core
 --------------------------
@@ -160,3 +203,13 @@ xdut.pw_p; the bulk drivers' nets are written from a variable that starts
 at the core's instance, set bd_p = xcore.xbd_p., which the sign-off
 rewrites to xcore.xbd_p_ on the extracted core. The reference node vbn is
 gone: the mirror's drain and gate are one net, the iref pin.
+
+6.3 Enable wire beside the MIM column
+-------------------------------------
+
+The first drawing of the resized driver ran the ens riser in m3 0.45 um
+from the bottom plates of xcc and xcin. The DRC of the sign-off failed in
+both decks: capm.11 wants unrelated m3 1.34 um from a MIM (it was 0.95 um
+from the capm), and m3.3cd (met3.3d in Magic) wants 0.4 um beside m3 wider
+than 3 um. The riser now runs 1.45 um from the capm, and g1 rises from
+xrf1's head, so that the two wires do not overlap.

@@ -195,13 +195,14 @@ the order, with the filtered enable ens on the en track.
 The sign-off renames the nets of an extracted cell from x1/n to x1_n and
 rewrites a deck's probes to match, but only where the extracted cell's
 instance name starts the path: its pattern needs the instance name with
-no letter, digit, underscore or dot before it. The decks reach the core as xdut.xcore,
+no letter, digit, underscore or dot before it. The decks reach the core
+as xdut.xcore,
 one level down, so xdut.xcore.xgm.g_p stayed as written and found no net.
 The pair's gates, the tail and vg are now nets of the core (ports of gm),
 probed as xdut.xcore.g_p; the p-wells are core ports, probed as
 xdut.pw_p; the bulk drivers' nets are written from a variable that starts
-at the core's instance, set bd_p = xcore.xbd_p., which the sign-off
-rewrites to xcore.xbd_p_ on the extracted core. The reference node vbn is
+at the core's instance, ``set bd_p = xcore.xbd_p.``, which the sign-off
+rewrites to ``xcore.xbd_p_`` on the extracted core. The reference node vbn is
 gone: the mirror's drain and gate are one net, the iref pin.
 
 6.3 Enable wire beside the MIM column

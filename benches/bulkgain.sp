@@ -20,6 +20,7 @@ set bulk_list = ( 1 0 )
 let gain_on_db = gain_db_on
 let gain_off_db = gain_db_off
 let delta_db = gain_on_db - gain_off_db
-print gain_on_db gain_off_db delta_db well_phase_err_deg well_swing_mv well_drift_on_mv well_drift_off_mv
+let well_phase_abs_deg = abs(well_phase_err_deg)
+print gain_on_db gain_off_db delta_db well_phase_err_deg well_phase_abs_deg well_swing_mv well_drift_on_mv well_drift_off_mv
 .endc
 .end

@@ -33,7 +33,7 @@ layout: venv
 	  --wells build/layout/wells.sp
 
 # main job: the gain bench at typical
-gain:
+gain: layout
 	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt
 
 # the project's tests, then sign-off of every configuration
@@ -57,7 +57,7 @@ pending:
 	@cat signoff/pending
 
 # true 2 MHz IF against the zero-IF bench, recorded (not in CI)
-if2m:
+if2m: layout
 	mkdir -p doc/runs
 	{ echo "# written by make if2m: signoff sim benches/design.toml if2m --corner tt, schematic"; \
 	  $(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m; } | tee doc/runs/if2m_tt.txt
@@ -66,14 +66,14 @@ if2m:
 CROSSINGS := ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold,ff_lowrc_hot_lv
 CROSSING_BENCHES := gain headroom wellbias stability startup selftest selftest_cases \
 	ifbuf_twotone bulkdrv_block envdet_block
-crossings:
+crossings: layout
 	mkdir -p doc/runs
 	{ echo "# written by make crossings: signoff sim benches/design.toml at $(CROSSINGS), --samples 0"; \
 	  $(SIGNOFF) sim benches/design.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings; \
 	  echo; echo "# table"; cat build/crossings/spec/table.md; } | tee doc/runs/crossings.txt
 
 # the datasheet's self-test plot, from the self-test decks at tt
-plots: venv
+plots: layout
 	$(SIGNOFF) sim signoff/mixer.toml selftest selftest_cases --corner tt --samples 0 --out build/plots
 	$(PYTHON) benches/plot_selftest.py build/plots/spec/selftest/tt build/plots/spec/selftest_cases/tt \
 	  --out doc/plots/selftest_tt.png

@@ -39,10 +39,11 @@ The nine findings of the plan's review are listed in this table.
      - Each driver stage is AC-coupled with its high-pass corner near
        1.5 GHz, whose lead cancels most of the lag. No pre-stage was
        needed.
-     - bulkdrv_block prints the phase error on the quad (rows
-       well_phase_tt, well_phase_ss_cold); bulkgain prints it in the whole
-       mixer. At tt, 400 mVpp: -18.4 degrees on the block, -18.0 degrees
-       in bulkgain, and bulk_delta 1.41 dB.
+     - bulkgain prints the phase error in the whole mixer (rows
+       well_phase_tt, well_phase_ss_cold) and the well swing (row
+       well_swing); bulkdrv_block prints them on the quad and drivers
+       alone. At tt, 400 mVpp, extracted core: -21.8 degrees and bulk_delta
+       1.38 dB.
    * - DR2
      - A DC-coupled self-biased inverter still has gain near 0.8 at the
        10 MHz self-test LO, swings rail to rail and pumps the well up by
@@ -50,8 +51,8 @@ The nine findings of the plan's review are listed in this table.
      - blocks pwell_forward in self-test
      - Every stage AC-coupled, over 40 dB of rejection at 10 MHz.
      - wellbias case 7 (10 MHz LO) prints the driver swing and supply
-       current; at tt the last stage swings 0.24 mVpp and the forward
-       voltage stays at 0.011 V.
+       current; the last stage swings 0.11 to 1.9 mVpp over the four
+       corners and no well is forward-biased (extracted core).
    * - DR3
      - A driver resting at a rail lifts the wells by the coupled step when
        the LO starts with bulk_en high, and a class-A stage cannot idle at
@@ -60,8 +61,8 @@ The nine findings of the plan's review are listed in this table.
      - Each stage rests at its trip point; the last stage is parked high
        only while en is low.
      - wellbias cases 3 (LO start 20 ns late, bulk_en high) and 6 (no LO)
-       print forward voltage and supply current: 0.130 V and 2.68 mA,
-       0.000 V and 2.58 mA at tt.
+       print forward voltage and supply current: 0.121 V and 2.96 mA,
+       none and 2.81 mA at tt (extracted core).
    * - DR4
      - Coupled swing, source dip and RF current add up; at ff and 1.98 V
        with high passives the peak reaches 0.32 to 0.37 V.
@@ -69,25 +70,27 @@ The nine findings of the plan's review are listed in this table.
      - Half swing near 0.15 V at tt, a MIM pad so the coupling is a ratio of
        MIMs, RF at -20 dBm in the bench.
      - wellbias cases 1 and 2 (400 and 600 mVpp with RF at -20 dBm at the
-       LO frequency), at every corner: at most 0.167 V (ff_hot, 600 mVpp).
-       The worst mode is bulk_en falling with the LO running, 0.243 V at tt
-       and ff_hot. The crossings are not run yet.
+       LO frequency) at every corner: at most 0.153 V (ff_hot, 600 mVpp,
+       extracted core), every mode included; the crossings in
+       doc/runs/crossings.txt. A well pull-down holds the well DC under
+       the sources against the junction's pumping at ff, 1.98 V, -40 C
+       (doc/notes/bulkdrv_corners.rst).
    * - DR5
      - With a fixed reference the pair's gm/ID rises to about 15 at -40 C,
        and its intercept at the port falls near -9.8 dBm at ss_cold.
      - blocks iip3
      - Pair at gm/ID near 10 at 27 C (sizing tables at -40, 27 and 105 C);
        followers in deep n-well with body at source.
-     - The model's IIP3 at ss_cold, not built yet (pending). gain runs at
-       ff_hot and the gm/ID tables exist.
+     - The model's IIP3, not built yet (pending); the worst corner moved
+       to ff with high passives at -40 C (section 6, B4).
    * - DR6
      - Soft switches for a large bulk step cost gain at 600 mVpp and leave
        little margin at ff_hot.
      - blocks gain_lo600 at ff_hot
      - Step budgeted at 1.5 dB; follower body at source.
-     - gain at ff_hot in every run of gain_lo600: 3.39 dB at ff_hot and
-       4.50 dB at ss_hot against 7.69 dB at tt, so gain_lo600 is open
-       (pending) and the hot corners, not the bulk step, set the margin.
+     - gain_lo600: 6.49 dB at ff_hot, 7.76 dB at ss_hot against 9.27 dB
+       at tt (extracted core), with bulk_delta 1.38 dB; the hot corners,
+       not the bulk step, set the margin (section 4, R2).
    * - DR7
      - Gain spreads over corners and a detector common mode that follows
        the IF DC scales a fixed threshold by up to four times.
@@ -98,17 +101,15 @@ The nine findings of the plan's review are listed in this table.
        one common mode.
      - selftest at every corner and over 10 mismatch samples, printing the
        detector difference, the IF amplitude and the gate amplitude of
-       each read. It passes at tt, ss_cold, ff_hot and in all 10 samples,
-       and fails at ss_hot, where the nominal tone sits at the threshold
-       (pending).
+       each read and the read margin; met everywhere (section 4, R3).
    * - DR8
      - A gate bias resistor that sets the port gain would put the input
        corner near 160 MHz and lose about 23 dB of the 11 MHz tone.
      - blocks selftest
      - The L-section alone sets the port gain; gate bias about 25 kohm,
        coupling 3.2 pF per side.
-     - selftest prints the tone amplitude at the gates: 136.6 mV
-       differential for 140 mV of differential EMF at tt.
+     - selftest prints the tone amplitude at the gates: 95.4 mV
+       differential for 100 mV of differential EMF at tt (extracted core).
    * - DR9
      - Gain windows taken before the wells settle read a partly biased
        switch; frozen-phase noise sees no well drive; the sequencer may
@@ -119,9 +120,10 @@ The nine findings of the plan's review are listed in this table.
        constants; followers in deep n-well. The model's frozen wells and
        the sequencer's hand-back of bulk_en belong to parts not built yet.
      - gain and bulkgain print the well drift between the two halves of
-       each window (0.010 mV at tt in gain, at most 0.023 mV over the four
-       corners). The hand-back (seqsim), the
-       model's frozen wells (model_gain) and the crossings are pending.
+       each window (0.30 mV at tt in gain, at most 0.30 mV over the four
+       corners, extracted core). The LO common-mode window is gone with
+       the AC-coupled LO (section 4, R7). The hand-back (seqsim) and the
+       model's frozen wells (model_gain) are pending.
 
 3 Cases of the second reading
 =============================
@@ -143,26 +145,30 @@ each with how it stands.
        the converted level, and a full-wave detector cannot tell 11 MHz
        from 1 MHz, so a dead mixer passes the self-test.
      - blocks selftest
-     - Held. The detector low-passes the IF with three poles ahead of the
-       rectifier. On the envdet block bench at tt, an 11 MHz tone 3.9 dB
-       above the nominal level reads as a 1 MHz tone 13.1 dB below the
-       threshold.
-     - selftest_cases, case stuck: LO held at its own peak towards lo_p,
-       nominal tone; both reads must fail (row selftest_lo_stuck). At tt
-       the detector difference is -13.2 mV against +20.5 mV for a good
-       part.
+     - Changed by the AC-coupled LO. The LO pins can no longer hold the
+       quad to one side, since the coupling blocks a DC skew, so the case
+       is now the LO stopped, which leaves the quad balanced and passes no
+       converted tone. The detector still low-passes the IF with three
+       poles ahead of the rectifier, but lighter than before (section 4,
+       R3): on the envdet block bench an 11 MHz tone 3.9 dB above the
+       nominal reads 2.4 dB under the threshold at tt and 1.0 dB over it at
+       ff_hot (schematic), so a quad held to one side by a fault inside the
+       core would no longer be told apart at every corner.
+     - selftest_cases, case stuck: the LO stopped, nominal tone; both reads
+       must fail (row selftest_lo_stuck), met at the four corners and the
+       crossings.
    * - S2
      - The model's IIP3 leaves out the IF follower, whose sink has about
        0.2 V at ss_cold and loses its current on the negative peaks of a
        -30 dBm two-tone IF.
      - blocks iip3 at ss_cold
-     - Held for the plan; still open. The model is not built; its
-       description carries the rule that the loaded ifbuf's third-order
-       term comes from a block sweep at each corner, checked by a recorded
-       two-tone transistor run at ss_cold.
-     - Pending (ifbuf_headroom, model). The ifbuf block bench gives 0.19 V
-       of sink headroom at ss_cold at a small signal (IF DC 0.21 V), so a
-       two-tone IF of 126 mV peak a side would leave about 0.06 V.
+     - Sink room fixed (section 4, R6); the model's rule still open: the
+       model is not built, and its IIP3 is to take the loaded ifbuf's
+       third-order term from a block sweep at each corner.
+     - Row ifbuf_sink_twotone: 0.193 V at ss_cold with two -30 dBm tones
+       at the ss_cold gain (schematic); the two-tone bench also prints the
+       block's third-order product, -70 dBc at ss_cold. The model is
+       pending.
    * - S3
      - The sequencer has no input that says the tester's LO and tone are
        present, so it can strobe before they arrive.
@@ -181,9 +187,10 @@ each with how it stands.
        sequencer must give: 4 MHz strobe clock, 28 periods of settling
        before four strobes in each bulk setting.
      - selftest_cases, case lost: the tone stops at the bulk_en edge and
-       the second read must fail (row selftest_lost_tone); at tt the
-       detector falls from +20.5 mV to -12.9 mV. Driving the transient
-       from selftest_seq itself is pending (seq_in_ngspice).
+       the second read must fail (row selftest_lost_tone); the detector
+       then reads at least 7.0 mV under the threshold at every corner and
+       crossing (schematic). Driving the transient from selftest_seq
+       itself is pending (seq_in_ngspice).
 
 4 Repairs found by running the first circuit
 ============================================
@@ -212,7 +219,8 @@ netlists are listed in this table.
        the tail's VDSAT.
      - Row headroom (project's own): least VDS - VDSAT of the pair and the
        tail over ten LO periods at 400 and 600 mVpp, at least 50 mV at
-       every corner; @R1@
+       every corner; least 80.4 mV over the four corners (ss_cold), extracted core; the
+       crossings in doc/runs/crossings.txt.
    * - R2
      - gain_lo600 was 4.50 dB at ss_hot and 3.39 dB at ff_hot; the aim is
        6 dB at every corner and crossing.
@@ -221,7 +229,15 @@ netlists are listed in this table.
        at ff_hot against the first circuit: saturated pair (+1.3 dB),
        pair of 40/0.25 um, whose lower gds takes less of the signal current
        from the switches (+1.4 dB), switches of 40 um (+0.6 dB).
-     - Rows gain_lo600 and function_tt; @R2@
+     - Rows gain_lo600 and function_tt: 9.27, 11.16, 7.76 and 6.49 dB
+       at tt, ss_cold, ss_hot and ff_hot, extracted core. At the
+       crossings (make crossings) the least is 5.27 dB at ff devices, low
+       passives, 1.62 V, 105 C, and 6.09 dB at ss devices, low passives,
+       1.62 V, 105 C: the specification's 5 dB holds, the 6 dB aim is
+       missed at the first, where the switching is softest (hot) with the
+       least load drop (low passives) and the supply lowers the switching
+       efficiency by about 0.9 dB against 1.98 V (quad output current
+       against pair current, schematic). Listed in the pending list.
    * - R3
      - The self-test window was off centre: the nominal tone read -0.5 mV
        at ss_hot.
@@ -231,7 +247,8 @@ netlists are listed in this table.
        detector filter. doc/notes/selftest_ss_hot.rst has the budget.
      - Rows selftest, selftest_mismatch, selftest_margin (project's own,
        at least 3.1 mV, three sigma of the detector and comparator
-       offsets), selftest_lo_stuck, selftest_lost_tone; @R3@
+       offsets), selftest_lo_stuck, selftest_lost_tone; all met at the four corners, least margin 5.36 mV (ff_hot), 10 of
+       10 mismatch samples at tt, extracted core.
    * - R4
      - Stability was 58.96 degrees at ss_hot by voltage injection alone,
        which overstates the margin where the inverter's output impedance
@@ -246,14 +263,15 @@ netlists are listed in this table.
        a virtual ground by stage 2's own loop; stage 1 became the stronger,
        lower-resistance stage (doc/notes/stability_ss_hot.rst).
      - Row stability; tests/test_loopgain.py checks the combination
-       against a known return ratio; @R4@
+       against a known return ratio; least 67.5 degrees (ss_hot), extracted core.
    * - R5
      - Start-up took 13.7 to 22.5 us, set by the detector's coupling.
      - blocks startup
      - Fixed. det_en low holds the detector's coupling, re-bias and filter
        nodes at their resting levels; the divider is three times stiffer.
      - Row startup, with every detector node and the switch-gate bias
-       nodes printed; @R5@
+       nodes printed; 502 to 857 ns over the four corners, the extracted core starting
+       from rest.
    * - R6
      - The IF follower's sink kept 0.19 V at ss_cold at a small signal,
        near 0.17 V with two -30 dBm tones, and a gain rise would take it
@@ -262,7 +280,7 @@ netlists are listed in this table.
      - Fixed apart from the gain. Followers of 240/0.15 um at about
        0.15 mA have 0.09 V less VGS at ss_cold. IF common mode 0.305 V
        (ss_cold) to 0.957 V (ff_hot), ifbuf block bench, schematic.
-     - Row ifbuf_sink_twotone (project's own, ss_cold); @R6@
+     - Row ifbuf_sink_twotone (project's own, ss_cold); 0.193 V at ss_cold.
    * - R7
      - The LO common mode was one value, 1.25 V, inside a window of about
        60 mV at 1.62 V.
@@ -271,7 +289,8 @@ netlists are listed in this table.
        of 0.3 to 1.3 V at every supply (case B1 bounds how fast it may
        move).
      - Rows gain_lo_cm (ss_hot, ff_hot) and pwell_forward_lo_cm (ff_hot,
-       ss_cold) at lo_cm 0.3 and 1.3 V; @R7@
+       ss_cold) at lo_cm 0.3 and 1.3 V; least gain 6.49 dB (ff_hot), greatest forward voltage 0.153 V
+       (ff_hot), the same at both ends, extracted core.
    * - R8
      - On a fresh machine the test command ran the system Python, which has
        no pytest.

@@ -35,7 +35,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("rundirs", nargs="+", help="run folders holding st_CASE.dat")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--title", default="self-test at tt, schematic")
+    parser.add_argument("--title", default="self-test at tt, extracted core")
     args = parser.parse_args(argv)
     tables = {}
     for folder in args.rundirs:

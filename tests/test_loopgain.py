@@ -126,6 +126,19 @@ def test_wrong_columns_fail(tmp_path):
         loopgain.read_injection(table)
 
 
+INJECTION = """\
+alter @{source}[acmag] = 1
+ac dec 20 1e6 1e11
+let out_re = real(v(o))
+let out_im = imag(v(o))
+let feed_re = real(v(f))
+let feed_im = imag(v(f))
+let src_re = real(i(vlg))
+let src_im = imag(i(vlg))
+wrdata loop_{kind}.dat out_re out_im feed_re feed_im src_re src_im
+alter @{source}[acmag] = 0
+"""
+
 INVERTER = f"""\
 known loop
 e1 oi 0 g 0 {-GAIN}
@@ -140,26 +153,7 @@ rg g 0 {RG}
 set wr_singlescale
 set wr_vecnames
 op
-alter @vlg[acmag] = 1
-ac dec 20 1e6 1e11
-let out_re = real(v(o))
-let out_im = imag(v(o))
-let feed_re = real(v(f))
-let feed_im = imag(v(f))
-let src_re = real(i(vlg))
-let src_im = imag(i(vlg))
-wrdata loop_v.dat out_re out_im feed_re feed_im src_re src_im
-alter @vlg[acmag] = 0
-alter @ilg[acmag] = 1
-ac dec 20 1e6 1e11
-let out_re = real(v(o))
-let out_im = imag(v(o))
-let feed_re = real(v(f))
-let feed_im = imag(v(f))
-let src_re = real(i(vlg))
-let src_im = imag(i(vlg))
-wrdata loop_i.dat out_re out_im feed_re feed_im src_re src_im
-quit
+{INJECTION.format(source="vlg", kind="v")}{INJECTION.format(source="ilg", kind="i")}quit
 .endc
 .end
 """

@@ -27,5 +27,9 @@ only them, let the same run finish.
 
 Each deep n-well (two in quad, two in ifbuf) ties to vdd through its own
 net and an estimated tap resistance of 50 ohm, marked as an estimate in
-the schematic. The drawn cell's extraction will replace it. The static
+the schematic. In the drawn core the estimate is gone: ip/wells.sp, written
+by layout/core.py, ties each deep n-well to vdd through 79 ohm worked out
+from the drawn n-tap ring (doc/notes/core_layout.rst), and the start-up
+bench starts the extracted core from rest. The followers' deep n-wells in
+ifbuf, which is not drawn, keep their 50 ohm estimates. The static
 run of the whole mixer at tt then finished 30 ns without error.

@@ -12,15 +12,27 @@ signoff/mixer.toml, gain bench, schematic). The limit is 5 dB.
 2 Cause
 =======
 
-Partly found. At the pair's 25 uA/um the gm/ID tables (``make tables``)
-give 9.4 at 27 C and 8.1 at 105 C, which accounts for 1.3 dB of the fall
-at a fixed tail current. The rest, about 1.9 dB at ss_hot and 3.0 dB at
-ff_hot, is not yet split between the quad's switching at 2.44 GHz and the
-loads, whose res_high_po is low at ff_hot.
+Two causes, found by runs of the whole mixer (schematic). First, the pair
+ran in triode at the hot corners: its drains, the switch sources, followed
+the fixed 1.25 V LO common mode less the switches' VGS, while its sources
+followed an independent replica; at ss_hot the pair had VDS 0.134 V against
+VDSAT 0.182 V. Second, with the pair saturated, the switching quad still
+passed only 0.40 to 0.45 of the pair's 2.44 GHz current to its outputs at
+the hot corners, against 2/pi (0.637) for ideal switching: at 105 C the
+subthreshold slope softens the commutation of a 600 mVpp LO, and the pair's
+gds at L 0.15 um took a tenth of the signal current from the switches at
+the crossing (a small-signal run with the LO at rest gave 3.63 mS into the
+quad against 4.03 mS of gm at ff_hot).
 
 3 Fix
 =====
 
-Not made yet; the row stands in the pending list. The candidates are a
-tail current that rises with temperature, larger loads with the headroom
-that ss_cold leaves, and larger switches at the cost of LO load.
+The LO is AC-coupled to the switch gates, which rest at vlob, set by a
+switch replica over a headroom resistor in the same replica stack that
+biases the pair's gates, so the pair keeps at least 80 mV over VDSAT over
+the whole LO cycle (row headroom). The pair became 40/0.25 um, whose lower
+gds gives the switches more of its current, and the switches 40/0.15 um.
+gain_lo600 is now 9.27, 11.16, 7.76 and 6.49 dB at tt, ss_cold, ss_hot and
+ff_hot (signoff run of signoff/mixer.toml, extracted core). At the
+crossings the least is 5.27 dB at ff devices with low passives, 1.62 V,
+105 C (make crossings), short of the 6 dB aim, as the pending list says.

@@ -22,7 +22,10 @@ and the plan took the VGS of the switches at a lower current density.
 3 Fix
 =====
 
-The benches drive the LO at a 1.25 V common mode (fixture parameter lo_cm).
-The bulk driver block bench and the stability bench use the same value. The
-LO common-mode window at 1.62 V is to be checked at every corner and
-crossing; an AC-coupled LO stays the fallback.
+The benches first drove the LO at a 1.25 V common mode (fixture parameter
+lo_cm), inside a window of about 60 mV at 1.62 V. The LO is now AC-coupled
+to the switch gates through 2.1 pF a side, and the gates rest at vlob from
+the replica stack in gm, so the IP accepts a static common mode of 0.3 to
+1.3 V at every supply. The rows gain_lo_cm and pwell_forward_lo_cm hold
+the gain and the well's forward voltage at both ends (signoff run of
+signoff/mixer.toml, extracted core: the same figures at both ends).

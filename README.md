@@ -87,11 +87,14 @@ The project's own rows are in this table, from the same run.
 | selftest_lost_tone: second read fails when the tone stops at the bulk_en edge | 1 | 1 | 1 | 1 | 1 | met |
 | ifbuf_sink_twotone: follower sink at two -30 dBm tones (V) | at least 0.15 | | 0.193 | | | met |
 | well_phase_tt, well_phase_ss_cold: well phase error at 400 mVpp (deg) | 30, 45 | 21.8 | 9.7 | | | met |
-| well_swing: well half swing at 400 mVpp (mV) | at least 50 | 122.9 | 7.1 | 98.1 | 113.2 | open at ss_cold |
+| well_swing: well half swing at 400 mVpp (mV) | at least 50 | 122.9 | 7.1 | 63.1 | 113.2 | open at ss_cold |
 
 The ss_cold phase figure is taken on a well that moves only 7 mV: at 1.62 V
 and -40 C the driver inverters' two thresholds add to more than the supply
-(doc/notes/bulkdrv_corners.rst), which the well_swing row holds open.
+(doc/notes/bulkdrv_corners.rst), which the well_swing row holds open. The
+same bench gives 71 degrees of well phase error at ss_hot, where no row
+sets a budget; the well rows come from the bulkgain bench on the extracted
+core, run once more after the sign-off run above with the same netlists.
 
 The drawn core is signed off by `signoff run signoff/core.toml`: DRC clean
 in the kit's KLayout deck and Magic's rules, LVS matched (Magic and
@@ -106,7 +109,20 @@ fails LVS.
 
 The crossings were run once outside CI with each block's shortest bench
 (`make crossings`, recorded in doc/runs/crossings.txt, extracted core).
-The weakest gain there is at ff devices, low passives, 1.62 V and 105 C.
+Their worst figures are listed in this table; the two misses stand in
+`signoff/pending`.
+
+| Row | Worst | Crossing |
+|---|---|---|
+| gain_lo600 (dB) | 5.27 (6 aimed) | ff, low passives, 1.62 V, 105 C |
+| pwell_forward (V) | 0.266 | ff, high passives, 1.98 V, -40 C |
+| headroom (mV) | 70.8 | ss, low passives, 1.62 V, 105 C |
+| stability (deg) | 65.7 | ss, low passives, 1.62 V, 105 C |
+| startup (ns) | 829 | ff, high passives, 1.62 V, 105 C |
+| selftest_margin (mV) | 2.97 (3.1 held) | ss, low passives, 1.62 V, -40 C |
+| ifbuf_sink_twotone (V) | 0.330 | ff, high passives, 1.62 V, 105 C |
+
+selftest, selftest_lo_stuck and selftest_lost_tone pass at all five.
 
 The self-test transients at tt are plotted below, from `make plots` (the
 selftest and selftest_cases decks, extracted core). Each case is one

@@ -71,6 +71,8 @@ were run on the whole mixer (schematic), neither tuned:
   up with no more than its bias current.
 
 The bulk step is specified at tt only, and the gain at ss_cold (11.15 dB at
-600 mVpp) needs no bulk drive, so the failure costs no row. It stands
-open, since well_phase_ss_cold judges a phase that the drive does not
-make there; the block bench prints well_half_swing_400 beside it.
+600 mVpp) needs no bulk drive, so the failure costs no row of the
+specification. It stands open under the project's row well_swing (well
+half swing at 400 mVpp, at least 50 mV at every corner, from the bulkgain
+bench), which gives 7.1 mV at ss_cold on the extracted core, since
+well_phase_ss_cold judges a phase that the drive does not make there.

@@ -94,7 +94,7 @@ and -40 C the driver inverters' two thresholds add to more than the supply
 (doc/notes/bulkdrv_corners.rst), which the well_swing row holds open. The
 same bench gives 71 degrees of well phase error at ss_hot, where no row
 sets a budget; the well rows come from the bulkgain bench on the extracted
-core, run once more after the sign-off run above with the same netlists.
+core.
 
 The drawn core is signed off by `signoff run signoff/core.toml`: DRC clean
 in the kit's KLayout deck and Magic's rules, LVS matched (Magic and

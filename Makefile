@@ -10,7 +10,8 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables layout gain test pytest signoff pending if2m crossings plots clean
+.PHONY: all venv tables layout seqvvp gain test pytest signoff pending if2m crossings plots \
+	seqsim seqflow clean
 
 all: tables
 
@@ -32,6 +33,14 @@ layout: venv
 	$(PYTHON) layout/core.py --gds build/layout/core.gds --png doc/plots/core_layout.png \
 	  --wells build/layout/wells.sp
 
+# the sequencer for the self-test decks, which load it through d_cosim
+SEQ_VVP := build/seq/selftest_seq.vvp
+$(SEQ_VVP): rtl/selftest_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s selftest_seq rtl/selftest_seq.sv
+
+seqvvp: $(SEQ_VVP)
+
 # main job: the gain bench at typical
 gain: layout
 	$(SIGNOFF) sim signoff/mixer.toml gain --corner tt
@@ -44,7 +53,7 @@ pytest: venv
 
 # every configuration is run and the open items are printed whatever the
 # verdict; any SIGNOFF FAIL fails the target
-signoff: layout
+signoff: layout seqvvp
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -66,17 +75,26 @@ if2m: layout
 CROSSINGS := ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold,ff_lowrc_hot_lv
 CROSSING_BENCHES := gain headroom wellbias stability startup selftest selftest_cases \
 	ifbuf_twotone bulkdrv_block envdet_block
-crossings: layout
+crossings: layout seqvvp
 	mkdir -p doc/runs
 	{ echo "# written by make crossings: signoff sim benches/design.toml at $(CROSSINGS), --samples 0"; \
 	  $(SIGNOFF) sim benches/design.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings; \
 	  echo; echo "# table"; cat build/crossings/spec/table.md; } | tee doc/runs/crossings.txt
 
+# the sequencer through the stock flow, then timed at the slow and fast
+# corners (results under build/seqflow)
+seqflow:
+	flow/seqflow.sh
+
 # the datasheet's self-test plot, from the self-test decks at tt
-plots: layout
+plots: layout seqvvp
 	$(SIGNOFF) sim signoff/mixer.toml selftest selftest_cases --corner tt --samples 0 --out build/plots
 	$(PYTHON) benches/plot_selftest.py build/plots/spec/selftest/tt build/plots/spec/selftest_cases/tt \
 	  --out doc/plots/selftest_tt.png
+
+# the sequencer's self-checking Icarus bench, in build/seqsim
+seqsim:
+	sh benches/seqsim.sh
 
 clean:
 	rm -rf build

@@ -3,11 +3,12 @@
 * selftest.sp    Self-test at the nominal tone and 10 dB below
 * ---------------------------------------------------------------------------
 * The tester's 10 MHz LO at 600 mVpp and 11 MHz tone, into the whole mixer
-* through the port's L-section. One continuous transient per tone level:
-* detector released, bulk drive on, strobes, bulk drive off, strobes. pass
-* is 1 only when the nominal tone passes both reads and the tone 10 dB
-* below fails both. margin_mv is the least of nom_margin_mv (the lower
-* nominal read) and low_margin_mv (the higher low read, negated).
+* through the port's L-section. One test of the sequencer per tone level,
+* both in one transient: detector released, bulk drive on, strobes, bulk
+* drive off, strobes. pass is 1 only when the nominal tone passes both
+* reads and the tone 10 dB below fails both. margin_mv is the least of
+* nom_margin_mv (the lower nominal read) and low_margin_mv (the higher low
+* read, negated). seq_pass is pass from the sequencer's own reads.
 *
 * tone_db moves both tones together, for the margin in dB of tone level:
 * the nominal read crosses zero tone_db below 0 and the low read tone_db
@@ -50,7 +51,18 @@ let margin_mv = $st_margin_nom
 if $st_margin_low < margin_mv
   let margin_mv = $st_margin_low
 end
+let seq_pass = 0
+if $st_seq_on_nom = 1
+  if $st_seq_off_nom = 1
+    if $st_seq_on_low = 0
+      if $st_seq_off_low = 0
+        let seq_pass = $st_seq_done_nom * $st_seq_done_low
+      end
+    end
+  end
+end
 echo "pass = $&pass"
 echo "margin_mv = $&margin_mv"
+echo "seq_pass = $&seq_pass"
 .endc
 .end

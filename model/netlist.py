@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# netlist.py    Cells, levels above and flat device nets
+# ---------------------------------------------------------------------------
+"""Reads the cells that signoff hands over and the project's levels above
+them, and finds every kit device of the mixer with the flat nets of its
+terminals, so that a noise source can be traced to its drain and source."""
+
+from pathlib import Path
+
+from .equations import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+def logical_lines(text):
+    """SPICE lines with their + continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    return lines
+
+
+def subcircuits(lines):
+    """{name: (ports, body lines)} of every subcircuit in a list of lines."""
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        lowered = words[0].lower()
+        if lowered == ".subckt":
+            name = words[1].lower()
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            found[name] = (ports, [])
+        elif lowered == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def levels_above(path, defined, seen=()):
+    """A project file with its includes read in, less every subcircuit that
+    the cells define."""
+    path = Path(path)
+    if path in seen:
+        raise ModelError(f"{path} includes itself")
+    kept, skipping = [], False
+    for line in logical_lines(path.read_text()):
+        lowered = line.strip().lower()
+        if lowered.startswith(".include"):
+            target = line.split(None, 1)[1].strip().strip("'\"")
+            kept.append(levels_above(path.parent / target, defined, (*seen, path)))
+        elif lowered.startswith(".subckt ") and line.split()[1].lower() in defined:
+            skipping = True
+        elif skipping and lowered.startswith(".ends"):
+            skipping = False
+        elif not skipping:
+            kept.append(line)
+    return "\n".join(kept)
+
+
+def kit_devices(definitions, cell, path, nets):
+    """[(instance path, kit model, [flat nets])] under one instance of a cell.
+
+    Instances of project subcircuits are followed down; an instance of a kit
+    subcircuit is a device. nets maps the cell's ports to flat net names.
+    """
+    ports, body = definitions[cell]
+    if len(ports) != len(nets):
+        raise ModelError(f"{path} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+    local = dict(zip(ports, nets))
+    devices = []
+    for words in body:
+        name = words[0].lower()
+        if name[0] in "rdm":
+            terms = [word.lower() for word in words[1:4] if "=" not in word]
+            devices.append((f"{path}.{name}", name[0], [local.get(net, f"{path}.{net}") for net in terms]))
+            continue
+        if not name.startswith("x"):
+            continue
+        terms = [word.lower() for word in words[1:] if "=" not in word]
+        model, terms = terms[-1], terms[:-1]
+        flat = [local.get(net, f"{path}.{net}") for net in terms]
+        where = f"{path}.{name}"
+        if model.startswith(KIT_PREFIX):
+            devices.append((where, model, flat))
+        elif model in definitions:
+            devices += kit_devices(definitions, model, where, flat)
+    return devices
+
+
+def mixer_devices(cells, above):
+    """Every kit device of the mixer instance xdut, with its flat nets."""
+    definitions = subcircuits(logical_lines(cells) + logical_lines(above))
+    if "mixer" not in definitions:
+        raise ModelError("the levels above hold no mixer subcircuit")
+    ports = definitions["mixer"][0]
+    nets = ["0" if port == "vss" else port for port in ports]
+    return kit_devices(definitions, "mixer", "xdut", nets)
+
+
+def is_extracted(cells):
+    """True when the core comes as one flat extracted cell."""
+    definitions = subcircuits(logical_lines(cells))
+    if "core" not in definitions:
+        raise ModelError("the cells hold no core")
+    return "quad" not in definitions and "xquad_lg_p" in cells.lower()
+
+
+def core_net(extracted, block, net):
+    """Flat name of a net inside one of the core's blocks."""
+    return f"xdut.xcore.{block}_{net}" if extracted else f"xdut.xcore.{block}.{net}"

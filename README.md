@@ -49,6 +49,7 @@ The files are listed in this table.
 | ip/envdet.sp | three-pole IF low-pass, re-bias, follower full-wave rectifier and replica with threshold ith x rth; hold switches on det_en |
 | ip/strongarm.sp | pfet-input StrongARM latch and SR latch |
 | ip/mixer.sp | the top level, included by every deck |
+| rtl/selftest_seq.sv | self-test sequencer: requests LO and tone, waits for the tester's stable, releases the detector, strobes the comparator twice four times, bulk drive on then off (synthesisable SystemVerilog) |
 | ip/models/junctions.spice | the kit's p-well junction model less its series resistance (generated, see section 6) |
 | layout/core.py | the drawing of the core (gdstk) |
 
@@ -154,6 +155,9 @@ from ngspice sweeps, `make if2m` runs the true 2 MHz IF once (not in CI),
 `make crossings` runs the crossings once (not in CI), and `make plots`
 redraws the self-test plot of section 2.
 
+The sequencer's self-checking Icarus bench (benches/seq/, the seqsim
+bench of the sign-off) is run alone by `make seqsim`.
+
 One bench at one corner is run while designing by this command.
 
     signoff sim signoff/mixer.toml selftest --corner tt --samples 0
@@ -168,9 +172,9 @@ Every deck under `benches/` instantiates the whole mixer through
 | RF | 50 ohm differential port as two antiphase halves of 25 ohm, then one L-section a side: 2.9 nH with its Q-of-10 resistance, 1.1 pF shunt |
 | LO | one sine a side from 50 ohm, common mode 1.25 V unless a row sets lo_cm |
 | iref, ith | bench current sources, 100 uA and 1.5 uA |
-| det_en | step through 1 kohm with 2 ns edges: high from 0 in the gain-type benches, low throughout in the start-up bench, rising at 0 in the self-test decks |
-| cmp_clk | idle low, or in the self-test decks two bursts of four 4 MHz strobes with 1 ns edges, through 1 kohm |
-| bulk_en | step through 1 kohm |
+| det_en | step through 1 kohm with 2 ns edges: high from 0 in the gain-type benches, low throughout in the start-up bench; from selftest_seq in the self-test decks |
+| cmp_clk | idle low through 1 kohm; from selftest_seq in the self-test decks |
+| bulk_en | step through 1 kohm; from selftest_seq in the self-test decks |
 | IF | 1 pF in parallel with 10 kohm on each output |
 
 The LO pins accept a static common mode of 0.3 to 1.3 V at every supply,
@@ -178,6 +182,18 @@ since the LO is AC-coupled to the switch gates. The common mode must be
 present from power-up and move no faster than 0.3 V/us: a step reaches
 the gates almost whole through the coupling caps and decays in about
 0.1 us. The LO is started and stopped by its amplitude.
+
+The self-test decks run selftest_seq itself, in Icarus through ngspice's
+d_cosim (build/seq/selftest_seq.vvp, from `make seqvvp`), with 2 ns edges
+onto det_en, cmp_clk and bulk_en through the same 1 kohm, and the tester's
+4 MHz clock, start and stable (0.85 us into each case) as sources. An
+Icarus simulation starts only once in an ngspice process, so both cases of
+a deck are two tests in one transient, 20 us apart, each from the held
+detector; the measurements take their strobe times from cmp_clk. The
+tester's LO and tone enter as currents across the fixture's 50 and 25 ohm
+source resistors, whose own sources the decks hold at 0 V (the LO at its
+common mode): the Norton form of the same generators, so the fixture is
+the other benches' own.
 
 Gain is the differential voltage gain from the transconductor's gates to
 if_p minus if_n, measured with RF at the LO frequency at two phases 90

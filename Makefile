@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv tables layout seqvvp gain test pytest signoff pending if2m crossings plots \
-	seqsim seqflow clean
+	seqsim seqflow model-crossings clean
 
 all: tables
 
@@ -81,6 +81,14 @@ crossings: layout seqvvp
 	  $(SIGNOFF) sim benches/design.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings; \
 	  echo; echo "# table"; cat build/crossings/spec/table.md; } | tee doc/runs/crossings.txt
 
+# the model at the crossings, IIP3 at ff with high passives and -40 C among
+# them, recorded (not in CI)
+model-crossings: layout
+	mkdir -p doc/runs
+	{ echo "# written by make model-crossings: signoff sim benches/design.toml model at $(CROSSINGS), extracted core"; \
+	  $(SIGNOFF) sim benches/design.toml model --corner $(CROSSINGS) --samples 0 -j 5 --out build/model_crossings; \
+	  echo; echo "# table"; cat build/model_crossings/spec/table.md; } | tee doc/runs/model_crossings.txt
+
 # the sequencer through the stock flow, then timed at the slow and fast
 # corners (results under build/seqflow)
 seqflow:
@@ -88,9 +96,8 @@ seqflow:
 
 # the datasheet's self-test plot, from the self-test decks at tt
 plots: layout seqvvp
-	$(SIGNOFF) sim signoff/mixer.toml selftest selftest_cases --corner tt --samples 0 --out build/plots
-	$(PYTHON) benches/plot_selftest.py build/plots/spec/selftest/tt build/plots/spec/selftest_cases/tt \
-	  --out doc/plots/selftest_tt.png
+	$(SIGNOFF) sim signoff/mixer.toml selftest --corner tt --samples 0 --out build/plots
+	$(PYTHON) benches/plot_selftest.py build/plots/spec/selftest/tt --out doc/plots/selftest_tt.png
 
 # the sequencer's self-checking Icarus bench, in build/seqsim
 seqsim:

@@ -116,7 +116,7 @@ set wr_singlescale
 set wr_vecnames
 let det_diff_mv = 1e3*ddet
 let q_v = v(cmp_q)
-wrdata st_run.dat det_diff_mv q_v
+wrdata st_run.dat det_diff_mv q_v v(det_en) v(bulk_en) v(cmp_clk) v(sq_done) v(sq_pon) v(sq_poff)
 
 foreach n $st_index
   set c = $st_cases[$n]

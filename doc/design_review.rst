@@ -173,24 +173,29 @@ each with how it stands.
      - The sequencer has no input that says the tester's LO and tone are
        present, so it can strobe before they arrive.
      - blocks selftest in production
-     - Held for the plan; not built yet. The sequencer takes a synchronised
-       stable input from the tester and starts its settling count only
-       after it; its Icarus bench answers late.
-     - Pending (sequencer, seq_stable).
+     - Fixed. selftest_seq takes the tester's stable input through a
+       two-flop synchroniser and raises det_en, and starts its 28 periods
+       of settling, only after it; a stable that never comes ends the test
+       as failed after 200 periods, and a stable that drops fails it.
+     - seqsim (row seq_bench): the behavioural tester answers late in
+       every case, up to several microseconds after lo_req, and never in
+       one; 0 failed checks. The self-test decks answer 0.85 us into each
+       case.
    * - S4
      - The sequencer never runs with the transistor detector, and the plan
        gives no clock or wait, so a held level can carry one read into the
        next.
      - blocks selftest
-     - Partly handled. The detector averages rather than holds (two poles
-       of 0.4 us), and the self-test benches fix the timing that the
-       sequencer must give: 4 MHz strobe clock, 28 periods of settling
-       before four strobes in each bulk setting.
-     - selftest_cases, case lost: the tone stops at the bulk_en edge and
-       the second read must fail (row selftest_lost_tone); the detector
-       then reads at least 7.0 mV under the threshold at every corner and
-       crossing (schematic). Driving the transient from selftest_seq
-       itself is pending (seq_in_ngspice).
+     - Fixed. The detector averages rather than holds (two poles of
+       0.4 us), and selftest_seq itself now drives det_en, bulk_en and
+       cmp_clk in the self-test transients at every corner, in Icarus
+       through ngspice's d_cosim: a 4 MHz clock, 28 periods of settling
+       after det_en and again after bulk_en falls, four strobes a read.
+     - selftest and selftest_cases at the four corners and in the
+       mismatch run, driven by the sequencer; case lost (the tone stops at
+       the bulk_en edge, row selftest_lost_tone) fails its second read at
+       every corner, and the sequencer's own pass_on and pass_off are
+       printed beside the decks' reads.
 
 4 Repairs found by running the first circuit
 ============================================

@@ -180,7 +180,7 @@ def model(netlist, header, folder):
     top_level = [line.split()[0].lower() for line in logical_lines((ROOT / "benches" / "fixture.sp").read_text())
                  if line.split()[0][0].lower() in "rlcvib"]
     header = Path(header).resolve()
-    figures = {}
+    figures = {"core_extracted": 1 if extracted else 0}
 
     # rest levels
     runs.run(folder, "op", runs.operating_point(header, cells, above))

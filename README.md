@@ -55,47 +55,26 @@ The files are listed in this table.
 
 ## 2 Results
 
-The figures in this table come from one `signoff run signoff/mixer.toml` on
-this commit, with the core extracted from its drawing (capacitance only)
-and ifbuf, envdet and strongarm simulated from their schematics, at the
-four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, high passives), ss_hot (1.62 V, 105 C, high passives) and ff_hot
-(1.98 V, 105 C, low passives). Every row not met stands in `signoff/pending`.
+Every row of the specification and the project's own rows are judged by
+`signoff run signoff/mixer.toml` at the four corners of the specification:
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V,
+105 C, high passives) and ff_hot (1.98 V, 105 C, low passives). The core is
+extracted from its drawing (capacitance only), and ifbuf, envdet and
+strongarm are simulated from their schematics. Figures marked model come
+from the Python model (model/), whose block runs use the same netlists at
+the same corner; the noise figure is an estimate from .noise at frozen LO
+phases, since ngspice has no periodic noise analysis. Every row not met
+stands in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
-|---|---|---|---|---|---|---|
-| function_tt, gain at 600 mVpp LO (dB) | at least 5 | 9.27 | | | | met |
-| gain_lo600 (dB) | at least 5 | 9.27 | 11.16 | 7.76 | 6.49 | met |
-| bulk_delta, 400 mVpp LO (dB) | at least 1.0 | 1.38 | | | | met |
-| pwell_forward (V) | at most 0.3 | 0.151 | 0.109 | 0.109 | 0.153 | met |
-| power (mW) | at most 10 | 5.32 | | | | met |
-| selftest (pass) | 1 | 1 | 1 | 1 | 1 | met |
-| selftest_mismatch, 10 samples at tt (pass) | 1 | 1 in all | | | | met |
-| startup (ns) | at most 1000 | 634 | 857 | 841 | 502 | met |
-| stability, worst phase margin (deg) | at least 60 | 69.6 | 80.4 | 67.5 | 78.8 | met |
-| nf_dsb, iip3, model_gain | | | | | | model not built |
-| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | | | | | sequencer not built |
+<!-- results:begin -->
+<!-- results:end -->
 
-The project's own rows are in this table, from the same run.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
-|---|---|---|---|---|---|---|
-| headroom: least VDS - VDSAT of pair and tail over the LO cycle, 400 and 600 mVpp (mV) | at least 50 | 108.5 | 80.4 | 126.4 | 108.9 | met |
-| gain_lo_cm: gain at lo_cm 0.3 and 1.3 V (dB) | at least 5 | | | 7.76 | 6.49 | met |
-| pwell_forward_lo_cm: forward voltage at lo_cm 0.3 and 1.3 V (V) | at most 0.3 | | 0.109 | | 0.153 | met |
-| selftest_margin: least read margin at the comparator (mV) | at least 3.1 | 6.23 | 5.41 | 9.31 | 5.36 | met |
-| selftest_lo_stuck: both reads fail with the LO stopped | 1 | 1 | 1 | 1 | 1 | met |
-| selftest_lost_tone: second read fails when the tone stops at the bulk_en edge | 1 | 1 | 1 | 1 | 1 | met |
-| ifbuf_sink_twotone: follower sink at two -30 dBm tones (V) | at least 0.15 | | 0.193 | | | met |
-| well_phase_tt, well_phase_ss_cold: well phase error at 400 mVpp (deg) | 30, 45 | 21.8 | 9.7 | | | met |
-| well_swing: well half swing at 400 mVpp (mV) | at least 50 | 122.9 | 7.1 | 63.1 | 113.2 | open at ss_cold |
-
-The ss_cold phase figure is taken on a well that moves only 7 mV: at 1.62 V
-and -40 C the driver inverters' two thresholds add to more than the supply
-(doc/notes/bulkdrv_corners.rst), which the well_swing row holds open. The
-same bench gives 71 degrees of well phase error at ss_hot, where no row
-sets a budget; the well rows come from the bulkgain bench on the extracted
-core.
+The ss_cold well phase is taken on a well that moves only a few mV: at
+1.62 V and -40 C the driver inverters' two thresholds add to more than the
+supply (doc/notes/bulkdrv_corners.rst), which the well_swing row holds
+open. The noise figure misses its limit at the hot corners, where the
+switches' flicker at the 2 MHz IF and the pair's channel noise dominate
+(doc/notes/noise_figure.rst, three recorded attempts).
 
 The drawn core is signed off by `signoff run signoff/core.toml`: DRC clean
 in the kit's KLayout deck and Magic's rules, LVS matched (Magic and

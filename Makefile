@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv tables layout seqvvp gain test pytest signoff pending if2m crossings plots \
-	seqsim seqflow model-crossings clean
+	seqsim seqflow model-crossings iip3check s11 plots-design datasheet clean
 
 all: tables
 
@@ -69,7 +69,7 @@ pending:
 if2m: layout
 	mkdir -p doc/runs
 	{ echo "# written by make if2m: signoff sim benches/design.toml if2m --corner tt, schematic"; \
-	  $(SIGNOFF) sim benches/design.toml if2m --corner tt --out build/if2m; } | tee doc/runs/if2m_tt.txt
+	  $(SIGNOFF) sim benches/design.toml if2m --corner tt --schematic --out build/if2m; } | tee doc/runs/if2m_tt.txt
 
 # each block's shortest bench at the crossings, recorded (not in CI)
 CROSSINGS := ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold,ff_lowrc_hot_lv
@@ -102,6 +102,53 @@ plots: layout seqvvp
 # the sequencer's self-checking Icarus bench, in build/seqsim
 seqsim:
 	sh benches/seqsim.sh
+
+# two-tone IM3 and IIP3 of the whole mixer at -30 and -24 dBm a tone,
+# recorded with the model's IIP3 at the same corners (not in CI)
+comma := ,
+IIP3_CORNERS := tt,ss_cold
+IIP3_RECORD  := doc/runs/iip3_twotone.txt
+iip3check: layout
+	mkdir -p doc/runs
+	echo "# written by make iip3check: signoff sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 2; core extracted from its drawing, ifbuf, envdet and strongarm from their schematics" > $(IIP3_RECORD)
+	$(SIGNOFF) sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 2 --out build/iip3 \
+	  > build/iip3.log 2>&1; status=$$?; \
+	  for run in build/iip3/spec/twotone/*/; do \
+	    echo "== $$run"; cat $$run/post.log 2>/dev/null || echo "no post.log"; \
+	  done >> build/iip3.log; \
+	  cat build/iip3.log | tee -a $(IIP3_RECORD); exit $$status
+	echo "# model.iip3_dbm: signoff sim benches/design.toml model --corner $(IIP3_CORNERS) --samples 0" >> $(IIP3_RECORD)
+	$(SIGNOFF) sim benches/design.toml model --corner $(IIP3_CORNERS) --samples 0 -j 2 --out build/iip3_model \
+	  > build/iip3_model.log 2>&1; status=$$?; cat build/iip3_model.log | tee -a $(IIP3_RECORD); exit $$status
+	echo "# comparison: python3 benches/iip3_compare.py" >> $(IIP3_RECORD)
+	python3 benches/iip3_compare.py build/iip3/spec/twotone build/iip3_model/spec/model \
+	  $(subst $(comma), ,$(IIP3_CORNERS)) > build/iip3_compare.txt; status=$$?; \
+	  cat build/iip3_compare.txt | tee -a $(IIP3_RECORD); exit $$status
+
+# the datasheet's and the README's results tables and the corner plot, from
+# the last sign-off run of the mixer (run after make test, then commit)
+RESULTS_RUN := the signoff run of signoff/mixer.toml recorded in doc/runs/signoff_mixer.txt
+datasheet: venv
+	$(PYTHON) benches/results_table.py build/signoff/mixer/spec/values.csv --run "$(RESULTS_RUN)"
+	$(PYTHON) benches/plot_corners.py build/signoff/mixer/spec/values.csv --out doc/plots/nf_gain_corners.png
+
+# RF port return loss at tt, from .ac with the LO static at its common mode
+s11: layout venv
+	$(SIGNOFF) sim benches/design.toml s11 --corner tt --samples 0 --out build/s11
+	$(PYTHON) benches/plot_s11.py build/s11/spec/s11/tt --out doc/plots/s11_tt.png
+
+# the design plots at tt: return loss, gain against LO level with the bulk
+# drive on and off (with its table), and the well against the LO
+GAIN_LO_VPP  := 0.2,0.3,0.4,0.5,0.6,0.8
+GAIN_LO_JOBS ?= 3
+plots-design: s11
+	$(SIGNOFF) sim benches/design.toml gain_lo --corner tt --samples 0 --at lo_vpp=$(GAIN_LO_VPP) \
+	  -j $(GAIN_LO_JOBS) --out build/gain_lo
+	$(PYTHON) benches/plot_gain_lo.py build/gain_lo/spec/gain_lo --table doc/runs/gain_vs_lo_tt.txt \
+	  --made-by "make plots-design: signoff sim benches/design.toml gain_lo --corner tt --samples 0 --at lo_vpp=$(GAIN_LO_VPP)" \
+	  --out doc/plots/gain_vs_lo_tt.png
+	$(SIGNOFF) sim benches/design.toml well_lo --corner tt --samples 0 --out build/well_lo
+	$(PYTHON) benches/plot_well.py build/well_lo/spec/well_lo/tt --out doc/plots/well_lo_tt.png
 
 clean:
 	rm -rf build

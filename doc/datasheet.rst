@@ -380,289 +380,95 @@ through 1 kohm with 2 ns edges.
 4 Performance
 =============
 
-.. note::
+4.1 Figures
+-----------
 
-   Placeholder. Every figure below is tbd until the final sign-off run.
+Every row of the specification and the project's own rows are judged in one
+sign-off run of the mixer at the four corners of the specification, tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V,
+105 C, high passives) and ff_hot (1.98 V, 105 C, low passives), with the
+core extracted from its drawing and the other blocks from their schematics.
+A row whose source is the model comes from the Python model of section 6,
+whose block runs use the same netlists at the same corner. The noise figure
+is an estimate from .noise at frozen LO phases.
 
-The figures are to come from one sign-off run of the mixer at the four
-corners of the specification, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-high passives), ss_hot (1.62 V, 105 C, high passives) and ff_hot (1.98 V,
-105 C, low passives). Min and Max are over the corners that a row runs,
-and Typ is at tt. The rows of the specification and then the project's own
-rows are listed in this table.
+.. include:: performance.rst
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 26 7 7 7 13 12 12
+The rows not met are listed in the project's pending list with their
+reasons. The noise figure misses its limit at ss_hot and ff_hot, where the
+switches' flicker at the 2 MHz IF and the pair's channel noise dominate
+the output noise; four changes of the core were tried without meeting it
+together with IIP3. The well swing misses its limit at ss_cold, where the
+bulk drivers' two inverter thresholds add to more than the 1.62 V supply
+at -40 C; the gain needs no bulk drive there.
 
-   * - Row
-     - Condition
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Run
-   * - function_tt
-     - gain at tt, 600 mVpp LO, bulk drive on
-     - tbd
-     - tbd
-     - tbd
-     - at least 5 dB
-     - tbd
-     - tbd
-   * - gain_lo600
-     - gain, 600 mVpp LO, bulk drive on
-     - tbd
-     - tbd
-     - tbd
-     - at least 5 dB
-     - tbd
-     - tbd
-   * - bulk_delta
-     - gain with the bulk drive on less off, 400 mVpp LO, tt
-     - tbd
-     - tbd
-     - tbd
-     - at least 1.0 dB
-     - tbd
-     - tbd
-   * - pwell_forward
-     - peak p-well to source forward voltage, every operating mode
-     - tbd
-     - tbd
-     - tbd
-     - at most 0.3 V
-     - tbd
-     - tbd
-   * - power
-     - supply power with the bulk drivers, LO excluded, tt
-     - tbd
-     - tbd
-     - tbd
-     - at most 10 mW
-     - tbd
-     - tbd
-   * - selftest
-     - passes at the nominal tone, fails 10 dB below, both bulk settings
-     - tbd
-     - tbd
-     - tbd
-     - 1
-     - tbd
-     - tbd
-   * - selftest_mismatch
-     - the same over 10 mismatch samples
-     - tbd
-     - tbd
-     - tbd
-     - 1
-     - tbd
-     - tbd
-   * - startup
-     - supply ramp to every bias settled
-     - tbd
-     - tbd
-     - tbd
-     - at most 1000 ns
-     - tbd
-     - tbd
-   * - stability
-     - worst phase margin of the IP's feedback loops
-     - tbd
-     - tbd
-     - tbd
-     - at least 60 deg
-     - tbd
-     - tbd
-   * - nf_dsb
-     - DSB noise figure at 2 MHz IF, 50 ohm source, estimate
-     - tbd
-     - tbd
-     - tbd
-     - at most 14 dB
-     - tbd
-     - tbd
-   * - iip3
-     - input third-order intercept, 50 ohm source
-     - tbd
-     - tbd
-     - tbd
-     - at least -10 dBm
-     - tbd
-     - tbd
-   * - model_gain
-     - model gain less transistor gain at the same corner
-     - tbd
-     - tbd
-     - tbd
-     - -1 to 1 dB
-     - tbd
-     - tbd
-   * - flicker_corner
-     - flicker corner of the input-referred noise
-     - tbd
-     - tbd
-     - tbd
-     - at most 200 kHz (stretch)
-     - tbd
-     - tbd
-   * - seq_bench
-     - failed checks of the sequencer's Icarus bench
-     - tbd
-     - tbd
-     - tbd
-     - 0
-     - tbd
-     - tbd
-   * - seq_reset
-     - unknown outputs after reset in Icarus
-     - tbd
-     - tbd
-     - tbd
-     - 0
-     - tbd
-     - tbd
-   * - seq_setup
-     - worst setup slack, slow and fast corners, 5 % derate
-     - tbd
-     - tbd
-     - tbd
-     - at least 0 ns
-     - tbd
-     - tbd
-   * - seq_hold
-     - worst hold slack, slow and fast corners, 5 % derate
-     - tbd
-     - tbd
-     - tbd
-     - at least 0 ns
-     - tbd
-     - tbd
-   * - seq_route
-     - violations after detailed routing
-     - tbd
-     - tbd
-     - tbd
-     - 0
-     - tbd
-     - tbd
-   * - selftest_lo_stuck
-     - both reads fail with the LO stopped
-     - tbd
-     - tbd
-     - tbd
-     - 1
-     - tbd
-     - tbd
-   * - selftest_margin
-     - least read margin at the comparator, both tones
-     - tbd
-     - tbd
-     - tbd
-     - at least 3.1 mV
-     - tbd
-     - tbd
-   * - selftest_lost_tone
-     - second read fails when the tone stops at the bulk_en edge
-     - tbd
-     - tbd
-     - tbd
-     - 1
-     - tbd
-     - tbd
-   * - headroom
-     - least VDS - VDSAT of the pair and the tail over the LO cycle, 400
-       and 600 mVpp
-     - tbd
-     - tbd
-     - tbd
-     - at least 50 mV
-     - tbd
-     - tbd
-   * - gain_lo_cm
-     - gain at 600 mVpp, LO common mode 0.3 and 1.3 V, ss_hot and ff_hot
-     - tbd
-     - tbd
-     - tbd
-     - at least 5 dB
-     - tbd
-     - tbd
-   * - pwell_forward_lo_cm
-     - forward voltage at LO common mode 0.3 and 1.3 V, ff_hot and ss_cold
-     - tbd
-     - tbd
-     - tbd
-     - at most 0.3 V
-     - tbd
-     - tbd
-   * - ifbuf_sink_twotone
-     - follower sink at two -30 dBm tones at the ss_cold gain, ss_cold
-     - tbd
-     - tbd
-     - tbd
-     - at least 0.15 V
-     - tbd
-     - tbd
-   * - well_phase_tt
-     - well phase error against its LO phase, 400 mVpp, tt
-     - tbd
-     - tbd
-     - tbd
-     - at most 30 deg
-     - tbd
-     - tbd
-   * - well_phase_ss_cold
-     - the same at ss_cold
-     - tbd
-     - tbd
-     - tbd
-     - at most 45 deg
-     - tbd
-     - tbd
-   * - well_swing
-     - well half swing, 400 mVpp LO
-     - tbd
-     - tbd
-     - tbd
-     - at least 50 mV
-     - tbd
-     - tbd
+4.2 Curves
+----------
 
-The return loss of the RF port through the bench's L-section is shown in
-this figure.
-
-.. figure:: plots/s11_tt.png
-
-   RF port return loss at tt, from ``make s11`` (benches/plot_s11.py), an
-   AC run with the LO static at its common mode. Core extracted or
-   schematic, tbd when the plot is committed.
-
-The gain against the LO level, with the bulk drive on and off, is shown in
-this figure.
-
-.. figure:: plots/gain_vs_lo_tt.png
-
-   Conversion gain against the differential LO level at tt, bulk drive on
-   and off, from ``make plots-design`` (benches/plot_gain_lo.py), the
-   bulkgain bench over 0.2 to 0.8 Vpp. Core extracted or schematic, tbd
-   when the plot is committed.
-
-The p-well's voltage against its LO phase is shown in this figure.
-
-.. figure:: plots/well_lo_tt.png
-
-   p-well and LO phase over LO cycles at tt, from ``make plots-design``
-   (benches/plot_well.py). Bench and extraction tbd when the plot is
-   committed.
-
-The noise figure and the gain over the corners are shown in this figure.
+The model's noise figure and the gain of the model and of the transistors
+at each corner are shown in this figure.
 
 .. figure:: plots/nf_gain_corners.png
 
-   DSB noise figure (model estimate) and conversion gain at the four
-   corners. Generator, make target and run tbd when the plot is
-   committed.
+   DSB noise figure at the 2 MHz IF (model) and gain at 600 mVpp LO
+   (transistors and model) at the four corners, from ``make datasheet``
+   (benches/plot_corners.py) on the figures of the sign-off run of
+   section 4.1, extracted core.
+
+4.3 Crossings
+-------------
+
+The crossings of process, passives, supply and temperature were run once
+outside the sign-off, with the core extracted. The model's worst figures
+at the crossings are listed in this table, from ``make model-crossings``
+(recorded in doc/runs/model_crossings.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Worst
+     - Crossing
+   * - iip3
+     - -8.67 dBm
+     - ff, high passives, 1.98 V, -40 C
+   * - model_gain
+     - -0.21 dB
+     - ff, high passives, 1.98 V, -40 C
+   * - nf_dsb
+     - 17.35 dB
+     - ss, low passives, 1.62 V, 105 C
+
+The transistor rows at the crossings are recorded in doc/runs/crossings.txt
+(``make crossings``), from before the self-test was driven by the
+sequencer. Their worst figures are listed in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Worst
+     - Crossing
+   * - gain_lo600
+     - 5.27 dB
+     - ff, low passives, 1.62 V, 105 C
+   * - pwell_forward
+     - 0.266 V
+     - ff, high passives, 1.98 V, -40 C
+   * - headroom
+     - 70.8 mV
+     - ss, low passives, 1.62 V, 105 C
+   * - stability
+     - 65.7 deg
+     - ss, low passives, 1.62 V, 105 C
+   * - startup
+     - 829 ns
+     - ff, high passives, 1.62 V, 105 C
+   * - selftest_margin
+     - 2.97 mV
+     - ss, low passives, 1.62 V, -40 C
 
 5 Self-test procedure
 =====================

@@ -8,8 +8,9 @@
 * The two loops are coupled through xcc: stage 1 drives the gate of stage 2,
 * which stage 2's own loop holds near a virtual ground below its crossing.
 * Stage 1 is therefore the stronger and faster stage, with the lower Rf.
-* At ss_cold (1.62 V, -40 C) the inverters idle below threshold and the
-* drive is nearly off.
+* The inverters are low-threshold devices: with nfet_01v8 and pfet_01v8 the
+* two thresholds add to 1.70 V at ss, -40 C, over the 1.62 V supply, and
+* the stages idled below threshold with the drive nearly off.
 
 .subckt bulkdrv lo pw s_a s_b en vdd vss
 
@@ -19,10 +20,10 @@
 * 90 fF, wins back the swing that the low Rf takes from g1
 xcin  lo g1 sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
 
-* about 0.23 mA at the trip point
-xmn1  o1 g1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
+* low-vt pair; the pfet at 0.35 um, its least length
+xmn1  o1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmp1  o1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2
+xmp1  o1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2
 + ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * 2.5 kohm: also loads o1, lifting its pole above the loop's crossing
@@ -33,12 +34,12 @@ xrf1  o1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=1.7
 * ---------------------------------------------------------------------------
 xcc   o1 g2 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 
-* about 0.28 mA at the trip point, drives the well
+* low-vt pair, drives the well
 * Fingers of 5 um and over only: nfet fingers of 2 and 3 um land in bins
 * whose u0 goes negative at some corners (bulk driver bin note).
-xmn2  o2 g2 n2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
+xmn2  o2 g2 n2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmp2  o2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=3
+xmp2  o2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=0.35 nf=3
 + ad=3.287 as=3.287 pd=23.83 ps=23.83
 
 * enable foot, twice the stage nfet
@@ -49,8 +50,9 @@ xmne  n2 ens vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 xmpk  o2 ens vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 3.5 kohm
-xrf2  o2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=2.78
+* about 1.9 kohm: the lead that holds the well within 45 degrees of its
+* LO phase at ss_cold with the low-vt stage
+xrf2  o2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=1.39
 
 * enable filter, 50 kohm and 200 fF, about 12 ns
 * Parking lifts o2 by 1 V and the well by nearly a third of that; spread

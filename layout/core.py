@@ -28,8 +28,10 @@ GM = dict(xmref=(20, 1, 2), xmt=(20, 1, 2), xmpm=(20, 1, 2), pair=(40, 0.25, 8),
           xmpd=(160, 1, 16), xmrg=(8, 0.25, 2), xmrs=(24, 0.15, 4), xmrb=(6.4, 1, 1),
           xrg=28, xrh=1.5, xcin=40, xcvbn=20, xcvg=20, xcvl=20)
 QUAD = dict(switch=(40, 0.15, 8), xcl=32, xrl=30)
-BULKDRV = dict(xmn1=(10, 0.15, 2), xmp1=(14, 0.15, 2), xmn2=(12, 0.15, 2), xmp2=(17, 0.15, 3),
-               xmne=(24, 0.15, 4), xmpk=(2, 0.15, 1), xrf1=1.7, xrf2=2.78, xren=52.71, xrw=23.35,
+# low-threshold devices of the bulk drivers' inverters
+LOW_VT = ("xmn1", "xmp1", "xmn2", "xmp2")
+BULKDRV = dict(xmn1=(10, 0.15, 2), xmp1=(14, 0.35, 2), xmn2=(12, 0.15, 2), xmp2=(17, 0.35, 3),
+               xmne=(24, 0.15, 4), xmpk=(2, 0.15, 1), xrf1=1.7, xrf2=1.39, xren=52.71, xrw=23.35,
                xrpd=(64.25, 4), xcin=6.56, xcc=5.33, xcen=9.85, xcout=6.05, xcpad=3.16)
 
 # ---------------------------------------------------------------------------
@@ -38,7 +40,7 @@ BULKDRV = dict(xmn1=(10, 0.15, 2), xmp1=(14, 0.15, 2), xmn2=(12, 0.15, 2), xmp2=
 LAYER = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20),
              licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44),
              m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20),
-             nsdm=(93, 44), psdm=(94, 20), npc=(95, 20), rpm=(86, 20), polyres=(66, 13),
+             nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44), npc=(95, 20), rpm=(86, 20), polyres=(66, 13),
              capm=(89, 44))
 TEXT = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 LEVELS = ["li", "m1", "m2", "m3", "m4"]
@@ -117,13 +119,15 @@ class Drawing:
     # Devices
     # -----------------------------------------------------------------------
 
-    def mos(self, x0, y0, wf, l, n, kind, columns=None, gates=None):
+    def mos(self, x0, y0, wf, l, n, kind, columns=None, gates=None, low_vt=False):
         """Row of n gates from x0, y0. columns: {index: (bottom, top)} of m1
         stripes; gates: {index: (bottom, top)} of poly. Returns the column
         centres and the gate left edges."""
         pitch = l + SD
         x1 = x0 + n * pitch + SD
         self.box("diff", x0, y0, x1, y0 + wf)
+        if low_vt:
+            self.box("lvtn", x0 - 180, y0 - 180, x1 + 180, y0 + wf + 180)
         self.box("nsdm" if kind == "n" else "psdm", x0 - 125, y0 - 125, x1 + 125, y0 + wf + 125)
         count = (wf - 290) // 360 + 1
         span = 170 + (count - 1) * 360
@@ -611,7 +615,7 @@ def bulkdrv(d, sx, lo_end, yw, wd):
             else:
                 cols[i] = (y0 + wf, ntap) if net == "vdd" else (track[net] - 160, y0)
         gates = {i: (y0 - 130, ys + 330) if kind == "n" else (ys, y0 + wf + 130) for i in range(n)}
-        xs, gs = d.mos(x0, y0, wf, l, n, kind, cols, gates)
+        xs, gs = d.mos(x0, y0, wf, l, n, kind, cols, gates, low_vt=name in LOW_VT)
         for xc, net in zip(xs, nets):
             if net in track:
                 d.centred("via1", xc, track[net], 150)

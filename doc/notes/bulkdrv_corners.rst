@@ -57,9 +57,9 @@ schematic). The step of bulk_en falling, which the larger output cap
 raises, is spread over about 12 ns by a 50 kohm, 200 fF filter on the
 driver's enable, against a well time constant of about 3 ns.
 
-Slow and cold: not fixed. A driver that works there needs a bias that does
-not rest on the two thresholds fitting under the supply. Two first cuts
-were run on the whole mixer (schematic), neither tuned:
+Slow and cold: fixed by low-threshold devices. Two first cuts kept the
+1.8 V devices and changed the bias, and were run on the whole mixer
+(schematic), neither tuned:
 
 - pfet gates AC-coupled from each stage's input and biased from a small
   pfet mirror of a resistor reference: 17 mV of well half swing at
@@ -70,9 +70,56 @@ were run on the whole mixer (schematic), neither tuned:
   gives 79 mV at 80 degrees of lag at tt, as each stage pulls its output
   up with no more than its bias current.
 
-The bulk step is specified at tt only, and the gain at ss_cold (11.15 dB at
-600 mVpp) needs no bulk drive, so the failure costs no row of the
-specification. It stands open under the project's row well_swing (well
-half swing at 400 mVpp, at least 50 mV at every corner, from the bulkgain
-bench), which gives 7.1 mV at ss_cold on the extracted core, since
-well_phase_ss_cold judges a phase that the drive does not make there.
+The third keeps the self-biased inverters and makes their four devices
+nfet_01v8_lvt and pfet_01v8_lvt, the pfets at 0.35 um, their least length,
+at the same widths. Their thresholds fit under 1.62 V at -40 C with room to
+spare. On the bulkdrv block bench at 400 mVpp (schematic) the well half
+swing at ss_cold rose from 6.7 mV to 145 mV, and the two drivers draw
+2.27 mA at tt against 1.07 mA before. Widths of 0.7 and 0.5 times gave 91
+and 52 mV at ss_cold with more lag, so the widths were kept.
+
+On the whole mixer the well then lagged its LO phase by 60 degrees at
+ss_cold and 63 at ss_hot (bulkgain bench, extracted core), over the 45
+degrees of the row well_phase_ss_cold: the stages' lead, set for the
+weaker 1.8 V devices, no longer matched them. The block bench showed that
+the stages' feedback resistors move both ends of the corner range
+together, with about 45 degrees between tt and ss_cold; halving xrf2
+(0.35 x 1.39 um) moved the block bench's ss_cold from -33.8 to -16.7
+degrees and its tt from +13.2 to +28.7 degrees.
+
+With the low-vt stages and the halved xrf2 the whole mixer gives, at
+400 mVpp (one run of bulkgain and stability at each corner, signoff sim,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Well half swing (mV)
+     - Well phase (deg)
+     - Bulk step (dB)
+     - Loop margin (deg)
+   * - tt
+     - 129.4
+     - 4.1
+     - 1.50
+     - 65.5
+   * - ss_cold
+     - 83.8
+     - -42.1
+     - 0.82
+     - 62.5
+   * - ss_hot
+     - 87.3
+     - -46.1
+     - 1.01
+     - 63.8
+   * - ff_hot
+     - 93.2
+     - 30.2
+     - 1.02
+     - 71.1
+
+The well swing now holds at every corner. The phase at ss_cold keeps only
+2.9 degrees of the 45 allowed, and the loops' least margin is 2.5 degrees
+over 60. The drivers add about 2 mW at tt.

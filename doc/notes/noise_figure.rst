@@ -55,10 +55,10 @@ noise is the kit's thermal noise of the 40/0.25 um devices, about 2.4 times
 3 Attempts
 ==========
 
-Three changes of the quad were run through the model bench at ss_hot on
-the schematic (signoff sim --schematic), against the unchanged schematic,
-which gives 15.47 dB there. The switch replica of gm was scaled with the
-switches each time, so that vlob kept its current density.
+Four changes were run through the model bench at ss_hot on the schematic
+(signoff sim --schematic), against the unchanged schematic, which gives
+15.47 dB there. The switch replica of gm was scaled with the switches in
+A to C, so that vlob kept its current density.
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +88,25 @@ switches each time, so that vlob kept its current density.
      - 16.15
      - 6.70
      - 0.35
+   * - D
+     - the core at twice its width
+     - 13.64
+     - 7.74
+     - 0.50
 
 Larger switches cut the flicker, but their gate load and slower crossings
 cost gain, which raises every other source referred to the input. None of
-the three reaches 14 dB, and none was kept.
+A, B and C reaches 14 dB.
+
+Attempt D scaled the core to twice its width at twice the current: pair
+80/0.25 um on a 2 mA tail, switches 80/0.15 um, both bulk drivers and
+their capacitors doubled and their resistors halved, the loads halved and
+the IF filter's capacitors doubled, the wells' junctions doubled. It gave
+13.64 dB on the schematic, where the unchanged core gives 15.47 dB and its
+extraction 16.79 dB, so about 14.9 dB is to be expected once drawn. Its
+IIP3 fell to -13.0 dBm (the quad's own term, -12.1 dBm), against
+-9.15 dBm for the unchanged schematic in a run of the same model. None of
+the four was kept.
 
 4 Analysis
 ==========
@@ -102,7 +117,9 @@ another 13 times, while the switches' flicker alone is 25 times. A higher
 voltage gain from the port to the gates would lower every device's share,
 but it lowers IIP3 by the same number of decibels. NF less IIP3 is
 16.8 + 8.5 = 25.3 dB at ss_hot, against the 24 dB that the two limits
-together allow, so no choice of the L-section meets both. Meeting the row
+together allow, so no choice of the L-section meets both. Attempt D shows
+that scaling the core does not close the gap either: its noise figure
+falls by 1.8 dB and its IIP3 by 3.9 dB. Meeting the row
 needs a transconductor with less channel noise for its linearity (more
 current, or degeneration with a larger gm) and a quad whose flicker is cut
 by about 10 dB at the 2 MHz IF, which is a change of the architecture and

@@ -73,7 +73,7 @@ if2m: layout
 
 # each block's shortest bench at the crossings, recorded (not in CI)
 CROSSINGS := ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold,ff_lowrc_hot_lv
-CROSSING_BENCHES := gain headroom wellbias stability startup selftest selftest_cases \
+CROSSING_BENCHES := gain bulkgain headroom wellbias stability startup selftest selftest_cases \
 	ifbuf_twotone bulkdrv_block envdet_block
 crossings: layout seqvvp
 	mkdir -p doc/runs

@@ -13,16 +13,19 @@ schematic, or INSTANCE_oN and INSTANCE_gN in a flat extracted core.
     python3 benches/loopgain.py            (as a signoff command bench)
 """
 
-import argparse
 import cmath
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.equations import ModelError  # noqa: E402
+from model.netlist import bench_arguments, levels_above  # noqa: E402
+
 STAGES = (1, 2)
 DRIVERS = ("xbd_p", "xbd_n")
 
@@ -149,26 +152,6 @@ def probes(loops):
     return sorted(found)
 
 
-def levels_above(path, defined, seen=()):
-    """A project file with its includes read in, less every subcircuit that the cells define."""
-    path = Path(path)
-    if path in seen:
-        raise LoopError(f"{path} includes itself")
-    kept, skipping = [], False
-    for line in logical_lines(path.read_text()):
-        lowered = line.strip().lower()
-        if lowered.startswith(".include"):
-            target = line.split(None, 1)[1].strip().strip("'\"")
-            kept.append(levels_above(path.parent / target, defined, (*seen, path)))
-        elif lowered.startswith(".subckt ") and line.split()[1].lower() in defined:
-            skipping = True
-        elif skipping and lowered.startswith(".ends"):
-            skipping = False
-        elif not skipping:
-            kept.append(line)
-    return "\n".join(kept)
-
-
 # ---------------------------------------------------------------------------
 # Deck and run
 # ---------------------------------------------------------------------------
@@ -235,14 +218,8 @@ def loop_gain(voltage_run, current_run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="phase margins of the bulk driver loops")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
     try:
-        if not args.netlist or not args.header:
-            raise LoopError("no netlist or header: run as a signoff command bench, or give --netlist and --header")
+        args = bench_arguments("phase margins of the bulk driver loops", argv)
         cells, found = break_loops(Path(args.netlist).read_text())
         loops = probes(found)
         above = levels_above(ROOT / "ip" / "mixer.sp", subcircuits(logical_lines(cells)))
@@ -261,7 +238,7 @@ def main(argv=None):
             print(f"pm_{label} = {margin:.3f}")
             print(f"fu_{label}_ghz = {crossing / 1e9:.4f}")
             worst = margin if worst is None else min(worst, margin)
-    except (OSError, LoopError) as error:
+    except (OSError, LoopError, ModelError) as error:
         print(f"loopgain.py: {error}", file=sys.stderr)
         return 1
     print(f"phase_margin_deg = {worst:.3f}")

@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from runinfo import label
+from runinfo import label, save
 
 FIGURES = ("gain_on_db", "gain_off_db", "delta_db")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -83,10 +83,7 @@ def main(argv=None):
     axes.set_ylabel("zero-IF gain, gates to IF (dB)")
     axes.set_title(f"gain against LO level, {caption}", fontsize=9)
     axes.legend(fontsize=8, loc="lower right")
-    axes.grid(True, color="0.85")
-    figure.tight_layout()
-    figure.savefig(args.out)
-    plt.close(figure)
+    save(figure, axes, args.out)
     return 0
 
 

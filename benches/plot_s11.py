@@ -11,7 +11,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from runinfo import label
+from runinfo import label, save
 
 F_LO = 2.44e9
 
@@ -79,10 +79,7 @@ def main(argv=None):
     axes.set_title(f"RF port return loss, {caption}", fontsize=9)
     axes.text(0.99, 0.97, ".ac with the LO static at its common mode, bulk drive on",
               transform=axes.transAxes, fontsize=7, color="0.3", ha="right", va="top")
-    axes.grid(True, color="0.85")
-    figure.tight_layout()
-    figure.savefig(args.out)
-    plt.close(figure)
+    save(figure, axes, args.out)
     return 0
 
 

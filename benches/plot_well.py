@@ -12,7 +12,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from runinfo import label
+from runinfo import label, save
 
 TRACES = {"lo_pin": ("LO pin lo_p", "C0", 1.2), "gate": ("switch gate lg_p", "C1", 1.2),
           "well": ("p-well pw_p", "C3", 1.5), "source": ("switch source d_p", "0.6", 0.8)}
@@ -60,10 +60,7 @@ def main(argv=None):
     axes.set_ylabel("V")
     axes.set_title(f"400 mVpp LO, bulk drive on, {caption}", fontsize=9)
     axes.legend(fontsize=7, loc="center right", ncol=1)
-    axes.grid(True, color="0.85")
-    figure.tight_layout()
-    figure.savefig(args.out)
-    plt.close(figure)
+    save(figure, axes, args.out)
     return 0
 
 

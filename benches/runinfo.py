@@ -53,3 +53,13 @@ def corner(folder):
 def label(folder):
     """'tt (tt, 1.8 V, 27 C), extracted core'."""
     return f"{corner(folder)} ({conditions(folder)}), {core_kind(folder)}"
+
+
+def save(figure, axes, path):
+    """Grid, layout and the PNG; the figure is closed after."""
+    from matplotlib import pyplot
+
+    axes.grid(True, color="0.85")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)

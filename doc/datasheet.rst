@@ -1,9 +1,6 @@
-==============================================
-bagwell-quad 2.44 GHz mixer, datasheet (draft)
-==============================================
-
-This is a draft. The figures of section 4 and section 7 are placeholders,
-marked tbd, until the final sign-off run fills them.
+======================================
+bagwell-quad 2.44 GHz mixer, datasheet
+======================================
 
 1 Description
 =============
@@ -75,7 +72,8 @@ The blocks are listed in this table, one hand-written file each.
        is coupled by 2.1 pF a side, and each gate rests at vlob through
        34 kohm.
    * - ip/bulkdrv.sp
-     - Bulk driver of one p-well. Two AC-coupled self-biased inverters,
+     - Bulk driver of one p-well. Two AC-coupled self-biased inverters of
+       low-threshold devices,
        the last parked high while en is low (en through a 12 ns filter),
        77 fF into the well with a 22 fF MIM pad, and a 240 kohm well
        pull-down.
@@ -398,12 +396,41 @@ The rows not met are listed in the project's pending list with their
 reasons. The noise figure misses its limit at ss_hot and ff_hot, where the
 switches' flicker at the 2 MHz IF and the pair's channel noise dominate
 the output noise; four changes of the core were tried without meeting it
-together with IIP3. The well swing misses its limit at ss_cold, where the
-bulk drivers' two inverter thresholds add to more than the 1.62 V supply
-at -40 C; the gain needs no bulk drive there.
+together with IIP3.
 
 4.2 Curves
 ----------
+
+The gain against the LO level, with the bulk drive on and off, is shown in
+this figure. The step that the bulk drive gives grows as the LO falls,
+which is the reason for the design.
+
+.. figure:: plots/gain_vs_lo_tt.png
+
+   Zero-IF gain from the gates to the IF against the differential LO
+   level, bulk drive on and off, at tt, from ``make plots-design``
+   (benches/plot_gain_lo.py, the bulkgain deck swept as the bench
+   gain_lo), core extracted. The figures are in doc/runs/gain_vs_lo_tt.txt.
+
+The LO pin, a switch gate and its p-well over a few LO periods are shown in
+this figure.
+
+.. figure:: plots/well_lo_tt.png
+
+   lo_p, the gate of the lo_p switches and their p-well at 400 mVpp with
+   the bulk drive on, at tt, from ``make plots-design``
+   (benches/plot_well.py, deck benches/well_lo.sp), core extracted.
+
+The return loss of the RF port through the bench's L-section is shown in
+this figure. The L-section steps the source's voltage up into the nearly
+capacitive gates rather than matching the port, so most of the power is
+reflected.
+
+.. figure:: plots/s11_tt.png
+
+   Differential return loss at the RF port from .ac, LO static at its
+   common mode, at tt, from ``make plots-design`` (benches/plot_s11.py,
+   deck benches/s11.sp), core extracted.
 
 The model's noise figure and the gain of the model and of the transistors
 at each corner are shown in this figure.
@@ -431,18 +458,18 @@ at the crossings are listed in this table, from ``make model-crossings``
      - Worst
      - Crossing
    * - iip3
-     - -8.67 dBm
+     - -8.66 dBm
      - ff, high passives, 1.98 V, -40 C
    * - model_gain
-     - -0.21 dB
-     - ff, high passives, 1.98 V, -40 C
+     - -0.19 dB
+     - ff, high passives, 1.98 V, 105 C
    * - nf_dsb
-     - 17.35 dB
+     - 17.07 dB
      - ss, low passives, 1.62 V, 105 C
 
 The transistor rows at the crossings are recorded in doc/runs/crossings.txt
-(``make crossings``), from before the self-test was driven by the
-sequencer. Their worst figures are listed in this table.
+(``make crossings``), with the self-test driven by the sequencer. Their
+worst figures are listed in this table.
 
 .. list-table::
    :header-rows: 1
@@ -452,23 +479,32 @@ sequencer. Their worst figures are listed in this table.
      - Worst
      - Crossing
    * - gain_lo600
-     - 5.27 dB
+     - 5.20 dB (6 aimed)
      - ff, low passives, 1.62 V, 105 C
    * - pwell_forward
-     - 0.266 V
+     - 0.239 V
      - ff, high passives, 1.98 V, -40 C
    * - headroom
      - 70.8 mV
      - ss, low passives, 1.62 V, 105 C
    * - stability
-     - 65.7 deg
-     - ss, low passives, 1.62 V, 105 C
+     - 63.8 deg
+     - ss, low passives, 1.62 V, -40 C
    * - startup
      - 829 ns
      - ff, high passives, 1.62 V, 105 C
    * - selftest_margin
-     - 2.97 mV
+     - 2.92 mV (3.1 held at the corners)
      - ss, low passives, 1.62 V, -40 C
+   * - well_swing
+     - 52.9 mV
+     - ss, low passives, 1.62 V, -40 C
+   * - ifbuf_sink_twotone
+     - 0.330 V
+     - ff, high passives, 1.62 V, 105 C
+
+selftest, selftest_lo_stuck and selftest_lost_tone pass at all five
+crossings. The two misses against the aims stand in the pending list.
 
 5 Self-test procedure
 =====================
@@ -725,13 +761,13 @@ The figures of the implementation are listed in this table.
 ========
 
 The core, with the transconductor, the quad and both bulk drivers, is
-drawn by layout/core.py. It measures 148.2 x 127.4 um (18,879 um2), most of
+drawn by layout/core.py. It measures 150.2 x 127.4 um (19,134 um2), most of
 it MIM. Each LO phase's switches sit in a deep n-well of 14.25 x 8.98 um
 around a p-well of 12.05 x 6.78 um, either side of the quad's axis. The
 IF buffer, the detector and the comparator are not drawn.
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's
-rules, matches its schematic in LVS, and holds 1,376 fF of extracted
+rules, matches its schematic in LVS, and holds 1,378 fF of extracted
 wiring (Drawn core layout, note, section 4). Every row of section 4 that
 includes the core runs on its extraction.
 
@@ -754,13 +790,10 @@ These are not measured, or not run, on this IP.
   their schematics, and the followers' deep n-well ties are estimates.
 - A moving LO common mode. The benches hold it static, and the slew limit
   of section 3 rests on the coupling's time constant.
-- The self-test at the crossings with the sequencer driving the decks.
-  The crossings were run before the sequencer drove them.
 - Mismatch beyond tt, and the LO-stopped case with mismatch. The
   comparator's own offset is a hand estimate of 0.6 mV sigma, not a run.
 - The sequencer together with the mixer as one layout. The sequencer is
   placed and routed alone.
-- A planted circuit fault that moves a model figure.
 
 Every row not met, and every part not built, stands in the project's
 pending list.

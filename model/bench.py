@@ -9,9 +9,7 @@ corner, IIP3, the DSB noise figure and the flicker corner.
     python -m model.bench --netlist N --header H --dir D
 """
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -20,7 +18,7 @@ import numpy
 from . import equations as eq
 from . import runs
 from .equations import ModelError
-from .netlist import ROOT, is_extracted, levels_above, logical_lines, mixer_devices, subcircuits
+from .netlist import ROOT, bench_arguments, is_extracted, levels_above, logical_lines, mixer_devices, subcircuits
 
 GATE_OFFSET_CURRENT = 0.4e-6
 OUTPUT_STEP = 20e-3
@@ -267,14 +265,8 @@ def model(netlist, header, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the mixer's model from block runs")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
     try:
-        if not args.netlist or not args.header:
-            raise ModelError("no netlist or header: run as a signoff command bench, or give --netlist and --header")
+        args = bench_arguments("the mixer's model from block runs", argv)
         figures, ranked, total = model(args.netlist, args.header, args.dir)
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -5,6 +5,8 @@
 them, and finds every kit device of the mixer with the flat nets of its
 terminals, so that a noise source can be traced to its drain and source."""
 
+import argparse
+import os
 from pathlib import Path
 
 from .equations import ModelError
@@ -113,3 +115,16 @@ def is_extracted(cells):
 def core_net(extracted, block, net):
     """Flat name of a net inside one of the core's blocks."""
     return f"xdut.xcore.{block}_{net}" if extracted else f"xdut.xcore.{block}.{net}"
+
+
+def bench_arguments(description, argv=None):
+    """Netlist, header and folder of a command bench, from signoff's
+    environment or the command line; both files are needed."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    if not args.netlist or not args.header:
+        raise ModelError("no netlist or header: run as a signoff command bench, or give --netlist and --header")
+    return args

@@ -1,18 +1,6 @@
 // ---------------------------------------------------------------------------
 // selftest_seq.sv    Self-test sequencer of the detector and comparator
 // ---------------------------------------------------------------------------
-// One test from a start edge: LO and tone requested, bulk drive taken and
-// set on; after the tester's stable, det_en high, 28 periods of settling,
-// 4 strobes (read on); bulk drive off, 28 periods, 4 strobes (read off);
-// then done with pass_on and pass_off. In a 4 MHz clk, counted from the
-// edge that raises det_en:
-//   strobes rise at 28..31 and 60..63 periods (7.00 and 15.00 us)
-//   bulk_en falls at 32 periods (8.00 us)
-//   done rises at 65 periods, with det_en, lo_req and tone_req low
-// A read passes only when all four of its strobes give q high. stable
-// falling during a test, or not coming within N_WAIT periods, ends the test
-// with both reads failed, so a silent tester or comparator never hangs it.
-// bulk_en is bulk_en_pin whenever no test runs, and from reset at once.
 
 `timescale 1ns/1ps
 

@@ -8,7 +8,7 @@ Drawn core layout, note
 The core (transconductor, quad and both bulk drivers) is drawn by one
 script, layout/core.py, run by ``make layout``, which writes the GDS, the
 plot below and the well junctions of ip/wells.sp. The cell measures
-148.2 x 127.4 um, 18,879 um2 (the lvs check's core.area_um2), most of it
+150.2 x 127.4 um, 19,134 um2 (the lvs check's core.area_um2), most of it
 MIM. Its blocks are placed as in this table, with x = 0 the quad's axis.
 
 =====================  ==========================================================
@@ -85,7 +85,7 @@ note on deep n-well diodes); the start-up bench runs from rest with it.
 ============
 
 Magic's capacitance-only extraction, as the sign-off runs it, holds
-1,376 fF of wiring. Most of it lies between the plates of the MIMs and
+1,378 fF of wiring. Most of it lies between the plates of the MIMs and
 their own m4 and m3, in parallel with the capacitors: 138 fF between
 rf_p and g_p, 90 fF between lo_p and lg_p. The loads that matter are in
 this table, per net, from the pex netlist of section 4's run (extracted).
@@ -118,8 +118,8 @@ lvs       Magic and netgen match the schematic's 76 devices and 12 ports
           uniquely (61 devices and 36 nets in netgen, after each xrpd's
           segments are joined, parallel devices merged and shorted
           dummies dropped)
-pex       capacitance only, 1,376 fF of wiring (core.wiring_fF)
-spec      pwell_forward met at all four corners, worst 0.132 V at ff_hot
+pex       capacitance only, 1,378 fF of wiring (core.wiring_fF)
+spec      pwell_forward met at all four corners, worst 0.125 V at tt
 rebuilt   ip/wells.sp equals the script's fresh copy
 faults    pwell_taps_joined (both wells' tap bars drawn to the axis, where
           they meet) turns lvs from a match into a failure

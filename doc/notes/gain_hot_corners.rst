@@ -34,5 +34,24 @@ the whole LO cycle (row headroom). The pair became 40/0.25 um, whose lower
 gds gives the switches more of its current, and the switches 40/0.15 um.
 gain_lo600 is now 9.27, 11.16, 7.76 and 6.49 dB at tt, ss_cold, ss_hot and
 ff_hot (signoff run of signoff/mixer.toml, extracted core). At the
-crossings the least is 5.27 dB at ff devices with low passives, 1.62 V,
-105 C (make crossings), short of the 6 dB aim, as the pending list says.
+crossings the least was 5.27 dB at ff devices with low passives, 1.62 V,
+105 C (make crossings), short of the 6 dB aim.
+
+4 Later attempts at the crossing
+================================
+
+Two more attempts were run at that crossing, with the core extracted.
+
+- The bulk drivers moved to low-threshold devices
+  (doc/notes/bulkdrv_corners.rst). The gain at the corners rose by 0.04 to
+  0.19 dB, but the crossing gave 5.20 dB (make crossings), as the drive
+  at 1.62 V and 105 C is already strong.
+- The loads 12 % higher (0.35 x 10.46 um for 9.3): 5.64 dB at the
+  crossing (signoff sim benches/design.toml gain), but the follower's sink
+  at ss_cold fell to 0.115 V under the two-tone IF (ifbuf_twotone), against
+  the 0.15 V of the row ifbuf_sink_twotone. Not kept.
+
+The gain at that crossing is set by the load drop, which the follower's
+room at ss_cold caps, and by the switching at low supply and high
+temperature. The 6 dB aim stays missed by 0.8 dB there; the
+specification's 5 dB holds.

@@ -705,11 +705,6 @@ transfer. The wells are frozen with the rest of the phase.
 7 Sequencer implementation
 ==========================
 
-.. note::
-
-   Placeholder. The figures of this section are tbd until the final run
-   of the flow.
-
 selftest_seq is taken through the stock flow by flow/seqflow.sh on the
 sky130hd platform. Synthesis reads the SystemVerilog through slang. The
 flow repairs timing at a slow corner (ss, 1.60 V, 100 C) and a fast corner
@@ -730,32 +725,46 @@ The figures of the implementation are listed in this table.
      - Slow
      - Fast
      - Limit
-     - Run
+     - Row
    * - setup slack (ns)
-     - tbd
-     - tbd
+     - 8.54
+     - 9.54
      - at least 0
-     - tbd
+     - seq_setup
    * - hold slack (ns)
-     - tbd
-     - tbd
+     - 0.58
+     - 0.11
      - at least 0
-     - tbd
+     - seq_hold
    * - routing violations
-     - tbd
+     - 0
      -
      - 0
-     - tbd
+     - seq_route
    * - cells, fill and taps included
-     - tbd
+     - 621
      -
      -
-     - tbd
+     -
    * - failed checks of the Icarus bench
-     - tbd
+     - 0
      -
      - 0
-     - tbd
+     - seq_bench
+   * - unknown outputs after reset
+     - 0
+     -
+     - 0
+     - seq_reset
+
+These figures come from the sign-off run of section 4.1, whose seqflow and
+seqsim benches run flow/seqflow.sh and benches/seqsim.sh once. The worst
+setup path is set by the 10 ns bound on the asynchronous inputs, not by
+the logic; the hold figure at the fast corner is the flow's 0.1 ns hold
+margin. The check that the strobe's enable changes only while clk is low
+is not timed: OpenSTA infers no clock-gating check on that AND gate, and
+the fast corner's report shows the enable changing 0.29 ns after clk falls
+at the gate.
 
 8 Layout
 ========
@@ -794,6 +803,9 @@ These are not measured, or not run, on this IP.
   comparator's own offset is a hand estimate of 0.6 mV sigma, not a run.
 - The sequencer together with the mixer as one layout. The sequencer is
   placed and routed alone.
+- A timing check of the strobe's clock gate: the enable is registered on
+  the falling edge, and its margin to the next rising edge is read from
+  the flow's report, not checked.
 
 Every row not met, and every part not built, stands in the project's
 pending list.

@@ -14,8 +14,10 @@ that covers it. Sections 2 and 3 give the figures of the first circuit
 it. Sections 4 to 6 give the figures of this circuit, from the runs named
 in each row: ``signoff run signoff/mixer.toml`` and ``signoff run
 signoff/core.toml`` on the extracted core, and ``make crossings``
-(recorded in doc/runs/crossings.txt). What no run covers yet is said in
-its row and stands in the pending list.
+(recorded in doc/runs/crossings.txt). Figures quoted before the bulk
+drivers moved to low-threshold devices are marked so; the current figures
+of every row are in the datasheet's performance table. What no run covers
+is said in its row and stands in the pending list.
 
 2 Findings of the first review
 ==============================
@@ -81,8 +83,10 @@ The nine findings of the plan's review are listed in this table.
      - blocks iip3
      - Pair at gm/ID near 10 at 27 C (sizing tables at -40, 27 and 105 C);
        followers in deep n-well with body at source.
-     - The model's IIP3, not built yet (pending); the worst corner moved
-       to ff with high passives at -40 C (section 6, B4).
+     - Row iip3 from the model at the four corners, with the pair's,
+       the quad's and the follower's terms printed apart; the worst
+       crossing, ff with high passives at -40 C (section 6, B4), is run by
+       ``make model-crossings``: -8.66 dBm there.
    * - DR6
      - Soft switches for a large bulk step cost gain at 600 mVpp and leave
        little margin at ff_hot.
@@ -117,13 +121,18 @@ The nine findings of the plan's review are listed in this table.
        1.62 V.
      - biases gain and the model; headroom
      - Gain windows start at 40 ns, after five well and IF-filter time
-       constants; followers in deep n-well. The model's frozen wells and
-       the sequencer's hand-back of bulk_en belong to parts not built yet.
+       constants; followers in deep n-well. The model holds each frozen
+       phase's wells, switch gates and driver inputs at their transient
+       levels through 1 H, so that the drivers' noise still reaches the
+       wells at the IF; the sequencer hands bulk_en back on done and on
+       reset.
      - gain and bulkgain print the well drift between the two halves of
        each window (0.30 mV at tt in gain, at most 0.30 mV over the four
-       corners, extracted core). The LO common-mode window is gone with
-       the AC-coupled LO (section 4, R7). The hand-back (seqsim) and the
-       model's frozen wells (model_gain) are pending.
+       corners, extracted core, before the low-vt drivers). The LO
+       common-mode window is gone with the AC-coupled LO (section 4, R7).
+       seqsim checks the hand-back on done and on a reset in mid-test
+       (row seq_bench, fault seq_reset_bulk_en); row model_gain holds the
+       model with its frozen wells within 1 dB of the transistors.
 
 3 Cases of the second reading
 =============================
@@ -162,13 +171,17 @@ each with how it stands.
        0.2 V at ss_cold and loses its current on the negative peaks of a
        -30 dBm two-tone IF.
      - blocks iip3 at ss_cold
-     - Sink room fixed (section 4, R6); the model's rule still open: the
-       model is not built, and its IIP3 is to take the loaded ifbuf's
-       third-order term from a block sweep at each corner.
-     - Row ifbuf_sink_twotone: 0.193 V at ss_cold with two -30 dBm tones
-       at the ss_cold gain (schematic); the two-tone bench also prints the
-       block's third-order product, -70 dBc at ss_cold. The model is
-       pending.
+     - Fixed. Sink room fixed (section 4, R6), and the model's IIP3
+       cascades the transconductor's, the running quad's and the loaded
+       follower's third-order terms, each from a block sweep at the corner
+       being judged; the follower's own term is printed
+       (model.iip3_ifbuf_dbm).
+     - Row ifbuf_sink_twotone (schematic IF buffer, two -30 dBm tones at
+       the ss_cold gain); row iip3 from the model at every corner; ``make
+       iip3check`` (doc/runs/iip3_twotone.txt) checks the model against a
+       two-tone run of the whole mixer, IM3 slope 2.94: -7.84 and
+       -9.19 dBm on the transistors at tt and ss_cold against -6.95 and
+       -8.13 dBm from the model, 1.05 dB apart at most.
    * - S3
      - The sequencer has no input that says the tester's LO and tone are
        present, so it can strobe before they arrive.
@@ -414,9 +427,10 @@ findings are listed in this table.
      - ss_cold is not the worst corner for IIP3: the pair alone gives
        -8.6 dBm at ff with high passives, 1.98 V, -40 C.
      - risks iip3
-     - Still open, and listed: the model, not built yet, must be judged at
-       that crossing too.
-     - Pending (model).
+     - Judged: the model runs at that crossing in ``make
+       model-crossings`` and gives -8.66 dBm there, the least of the
+       crossings (row limit -10 dBm).
+     - doc/runs/model_crossings.txt.
    * - B5
      - Wider followers at a lower current cost about 0.1 dB of gain at the
        weakest crossing.

@@ -9,8 +9,8 @@ The DSB noise figure at a 2 MHz IF is an estimate of the Python model
 (model bench), from .noise at 32 frozen LO phases of the whole mixer and
 one .noise of the port at 2.44 GHz, with the core extracted from its
 drawing. The specification allows at most 14 dB at the worst corner. The
-model gives, in one run of the model bench at each corner (signoff sim
-signoff/mixer.toml model):
+model gives, in the sign-off run recorded in doc/runs/signoff_mixer.txt
+(the model bench at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +20,28 @@ signoff/mixer.toml model):
      - Gain, model (dB)
      - IIP3 (dBm)
    * - tt
-     - 13.75
-     - 9.11
+     - 13.63
+     - 9.18
      - -6.95
    * - ss_cold
-     - 12.56
-     - 10.99
-     - -8.16
+     - 11.92
+     - 11.23
+     - -8.13
    * - ss_hot
-     - 16.79
-     - 7.63
-     - -8.47
+     - 16.24
+     - 7.90
+     - -8.66
    * - ff_hot
-     - 15.93
-     - 6.34
-     - -6.36
+     - 16.23
+     - 6.18
+     - -6.39
 
 2 Failure
 =========
 
-The row fails at ss_hot and ff_hot. The output noise at ss_hot splits as
-follows, from the same run: the switches' flicker 54 %, the pair's channel
+The row fails at ss_hot and ff_hot. With the bulk drivers on 1.8 V devices
+(16.79 dB at ss_hot, 15.93 dB at ff_hot, one run of the model bench at each
+corner) the output noise at ss_hot split as follows: the switches' flicker 54 %, the pair's channel
 noise 25 %, the switches' white noise 12 %, the IF buffer and its loads
 9 %, and the 50 ohm source 2.1 %. Raising the frozen phases from 32 to 64
 moved the figure by 0.02 dB, so the split is not a sampling artefact.
@@ -111,13 +112,15 @@ the four was kept.
 4 Analysis
 ==========
 
-At ss_hot the pair alone puts 12 times the source's noise at the output,
+In the split of section 2 the pair alone puts 12 times the source's noise
+at the output at ss_hot,
 so the noise figure can reach 14 dB only if everything else stays within
 another 13 times, while the switches' flicker alone is 25 times. A higher
 voltage gain from the port to the gates would lower every device's share,
 but it lowers IIP3 by the same number of decibels. NF less IIP3 is
-16.8 + 8.5 = 25.3 dB at ss_hot, against the 24 dB that the two limits
-together allow, so no choice of the L-section meets both. Attempt D shows
+16.2 + 8.7 = 24.9 dB at ss_hot, against the 24 dB that the two limits
+together allow, so no choice of the L-section, which serves every corner,
+meets both. Attempt D shows
 that scaling the core does not close the gap either: its noise figure
 falls by 1.8 dB and its IIP3 by 3.9 dB. Meeting the row
 needs a transconductor with less channel noise for its linearity (more

@@ -14,10 +14,11 @@ that covers it. Sections 2 and 3 give the figures of the first circuit
 it. Sections 4 to 6 give the figures of this circuit, from the runs named
 in each row: ``signoff run signoff/mixer.toml`` and ``signoff run
 signoff/core.toml`` on the extracted core, and ``make crossings``
-(recorded in doc/runs/crossings.txt). Figures quoted before the bulk
-drivers moved to low-threshold devices are marked so; the current figures
-of every row are in the datasheet's performance table. What no run covers
-is said in its row and stands in the pending list.
+(recorded in doc/runs/crossings.txt), as they stood when each row was
+written. Rows written before the bulk drivers moved to low-threshold
+devices keep the figures of that time; the current figure of every row is
+in the datasheet's performance table. What no run covers is said in its
+row and stands in the pending list.
 
 2 Findings of the first review
 ==============================

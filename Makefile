@@ -97,7 +97,7 @@ seqflow:
 # the datasheet's self-test plot, from the self-test decks at tt
 plots: layout seqvvp
 	$(SIGNOFF) sim signoff/mixer.toml selftest --corner tt --samples 0 --out build/plots
-	$(PYTHON) benches/plot_selftest.py build/plots/spec/selftest/tt --out doc/plots/selftest_tt.png
+	$(PYTHON) docgen/plot_selftest.py build/plots/spec/selftest/tt --out doc/plots/selftest_tt.png
 
 # the sequencer's self-checking Icarus bench, in build/seqsim
 seqsim:
@@ -129,13 +129,13 @@ iip3check: layout
 # the last sign-off run of the mixer (run after make test, then commit)
 RESULTS_RUN := the signoff run of signoff/mixer.toml recorded in doc/runs/signoff_mixer.txt
 datasheet: venv
-	$(PYTHON) benches/results_table.py build/signoff/mixer/spec/values.csv --run "$(RESULTS_RUN)"
-	$(PYTHON) benches/plot_corners.py build/signoff/mixer/spec/values.csv --out doc/plots/nf_gain_corners.png
+	$(PYTHON) docgen/results_table.py build/signoff/mixer/spec/values.csv --run "$(RESULTS_RUN)"
+	$(PYTHON) docgen/plot_corners.py build/signoff/mixer/spec/values.csv --out doc/plots/nf_gain_corners.png
 
 # RF port return loss at tt, from .ac with the LO static at its common mode
 s11: layout venv
 	$(SIGNOFF) sim benches/design.toml s11 --corner tt --samples 0 --out build/s11
-	$(PYTHON) benches/plot_s11.py build/s11/spec/s11/tt --out doc/plots/s11_tt.png
+	$(PYTHON) docgen/plot_s11.py build/s11/spec/s11/tt --out doc/plots/s11_tt.png
 
 # the design plots at tt: return loss, gain against LO level with the bulk
 # drive on and off (with its table), and the well against the LO
@@ -144,11 +144,11 @@ GAIN_LO_JOBS ?= 3
 plots-design: s11
 	$(SIGNOFF) sim benches/design.toml gain_lo --corner tt --samples 0 --at lo_vpp=$(GAIN_LO_VPP) \
 	  -j $(GAIN_LO_JOBS) --out build/gain_lo
-	$(PYTHON) benches/plot_gain_lo.py build/gain_lo/spec/gain_lo --table doc/runs/gain_vs_lo_tt.txt \
+	$(PYTHON) docgen/plot_gain_lo.py build/gain_lo/spec/gain_lo --table doc/runs/gain_vs_lo_tt.txt \
 	  --made-by "make plots-design: signoff sim benches/design.toml gain_lo --corner tt --samples 0 --at lo_vpp=$(GAIN_LO_VPP)" \
 	  --out doc/plots/gain_vs_lo_tt.png
 	$(SIGNOFF) sim benches/design.toml well_lo --corner tt --samples 0 --out build/well_lo
-	$(PYTHON) benches/plot_well.py build/well_lo/spec/well_lo/tt --out doc/plots/well_lo_tt.png
+	$(PYTHON) docgen/plot_well.py build/well_lo/spec/well_lo/tt --out doc/plots/well_lo_tt.png
 
 clean:
 	rm -rf build

@@ -409,7 +409,7 @@ which is the reason for the design.
 
    Zero-IF gain from the gates to the IF against the differential LO
    level, bulk drive on and off, at tt, from ``make plots-design``
-   (benches/plot_gain_lo.py, the bulkgain deck swept as the bench
+   (docgen/plot_gain_lo.py, the bulkgain deck swept as the bench
    gain_lo), core extracted. The figures are in doc/runs/gain_vs_lo_tt.txt.
 
 The LO pin, a switch gate and its p-well over a few LO periods are shown in
@@ -419,7 +419,7 @@ this figure.
 
    lo_p, the gate of the lo_p switches and their p-well at 400 mVpp with
    the bulk drive on, at tt, from ``make plots-design``
-   (benches/plot_well.py, deck benches/well_lo.sp), core extracted.
+   (docgen/plot_well.py, deck benches/well_lo.sp), core extracted.
 
 The return loss of the RF port through the bench's L-section is shown in
 this figure. The L-section steps the source's voltage up into the nearly
@@ -429,7 +429,7 @@ reflected.
 .. figure:: plots/s11_tt.png
 
    Differential return loss at the RF port from .ac, LO static at its
-   common mode, at tt, from ``make plots-design`` (benches/plot_s11.py,
+   common mode, at tt, from ``make plots-design`` (docgen/plot_s11.py,
    deck benches/s11.sp), core extracted.
 
 The model's noise figure and the gain of the model and of the transistors
@@ -439,7 +439,7 @@ at each corner are shown in this figure.
 
    DSB noise figure at the 2 MHz IF (model) and gain at 600 mVpp LO
    (transistors and model) at the four corners, from ``make datasheet``
-   (benches/plot_corners.py) on the figures of the sign-off run of
+   (docgen/plot_corners.py) on the figures of the sign-off run of
    section 4.1, extracted core.
 
 4.3 Crossings
@@ -613,7 +613,7 @@ The self-test as the sequencer runs it at tt is shown in this figure.
    det_p - det_n, cmp_q and the sequencer's det_en, bulk_en, cmp_clk and
    done at tt, the nominal tone and the tone 10 dB below as two tests of
    selftest_seq in one transient, 20 us apart. From ``make plots``
-   (benches/plot_selftest.py), selftest deck with selftest_seq in Icarus
+   (docgen/plot_selftest.py), selftest deck with selftest_seq in Icarus
    through ngspice's d_cosim, core extracted from its drawing and ifbuf,
    envdet and strongarm from their schematics. The reads of this run are
    25.2 and 24.8 mV at the nominal tone and -6.0 and -6.2 mV at the low

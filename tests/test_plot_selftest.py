@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "docgen"))
 import plot_selftest  # noqa: E402
 
 VDD = 1.8

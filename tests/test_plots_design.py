@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "docgen"))
 import plot_gain_lo  # noqa: E402
 import plot_s11  # noqa: E402
 import plot_well  # noqa: E402

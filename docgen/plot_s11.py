@@ -4,7 +4,7 @@
 """Reads s11.dat from one run of the s11 deck, prints the return loss at
 2.44 GHz and its best point, and plots |S11| in dB against frequency.
 
-    python3 benches/plot_s11.py RUNDIR --out doc/plots/s11_tt.png
+    python3 docgen/plot_s11.py RUNDIR --out doc/plots/s11_tt.png
 """
 
 import argparse

@@ -5,7 +5,7 @@
 the switch gate behind its coupling cap, the p-well and the switch source
 over the run's few LO periods.
 
-    python3 benches/plot_well.py RUNDIR --out doc/plots/well_lo_tt.png
+    python3 docgen/plot_well.py RUNDIR --out doc/plots/well_lo_tt.png
 """
 
 import argparse

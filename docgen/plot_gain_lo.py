@@ -5,7 +5,7 @@
 the zero-IF gain with the bulk drive on and off at each LO level, and plots
 both against the level.
 
-    python3 benches/plot_gain_lo.py BENCHDIR --table T.txt [--made-by TEXT] --out P.png
+    python3 docgen/plot_gain_lo.py BENCHDIR --table T.txt [--made-by TEXT] --out P.png
 """
 
 import argparse

@@ -4,7 +4,7 @@
 """Plots the model's DSB noise figure and the gain of the model and of the
 transistors at each corner of one sign-off run, from its spec/values.csv.
 
-    python benches/plot_corners.py build/signoff/mixer/spec/values.csv --out doc/plots/nf_gain_corners.png
+    python docgen/plot_corners.py build/signoff/mixer/spec/values.csv --out doc/plots/nf_gain_corners.png
 """
 
 import argparse

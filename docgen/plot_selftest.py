@@ -11,7 +11,7 @@ det_p - det_n averaged over the microsecond before the first, q taken
 0.45 periods after each strobe rises. Each read is checked against the
 deck's own print in run.log, so the plot cannot drift from the sign-off.
 
-    python3 benches/plot_selftest.py RUNDIR [RUNDIR ...] --out doc/plots/selftest_tt.png
+    python3 docgen/plot_selftest.py RUNDIR [RUNDIR ...] --out doc/plots/selftest_tt.png
 
 Of the run folders given, the one whose deck ran the cases nom and low is
 plotted.

@@ -106,19 +106,19 @@ seqsim:
 # two-tone IM3 and IIP3 of the whole mixer at -30 and -24 dBm a tone,
 # recorded with the model's IIP3 at the same corners (not in CI)
 comma := ,
-IIP3_CORNERS := tt,ss_cold
+IIP3_CORNERS := tt,ss_cold,ss_hot,ff_hot
 IIP3_RECORD  := doc/runs/iip3_twotone.txt
 iip3check: layout
 	mkdir -p doc/runs
 	echo "# written by make iip3check: signoff sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 2; core extracted from its drawing, ifbuf, envdet and strongarm from their schematics" > $(IIP3_RECORD)
-	$(SIGNOFF) sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 2 --out build/iip3 \
+	$(SIGNOFF) sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 4 --out build/iip3 \
 	  > build/iip3.log 2>&1; status=$$?; \
 	  for run in build/iip3/spec/twotone/*/; do \
 	    echo "== $$run"; cat $$run/post.log 2>/dev/null || echo "no post.log"; \
 	  done >> build/iip3.log; \
 	  cat build/iip3.log | tee -a $(IIP3_RECORD); exit $$status
 	echo "# model.iip3_dbm: signoff sim benches/design.toml model --corner $(IIP3_CORNERS) --samples 0" >> $(IIP3_RECORD)
-	$(SIGNOFF) sim benches/design.toml model --corner $(IIP3_CORNERS) --samples 0 -j 2 --out build/iip3_model \
+	$(SIGNOFF) sim benches/design.toml model --corner $(IIP3_CORNERS) --samples 0 -j 4 --out build/iip3_model \
 	  > build/iip3_model.log 2>&1; status=$$?; cat build/iip3_model.log | tee -a $(IIP3_RECORD); exit $$status
 	echo "# comparison: python3 benches/iip3_compare.py" >> $(IIP3_RECORD)
 	python3 benches/iip3_compare.py build/iip3/spec/twotone build/iip3_model/spec/model \

@@ -185,7 +185,7 @@ doc/runs/, as listed in this table.
 |---|---|---|
 | `make crossings` | each block's shortest bench at the five crossings | doc/runs/crossings.txt |
 | `make model-crossings` | the model at the five crossings | doc/runs/model_crossings.txt |
-| `make iip3check` | two-tone IIP3 of the whole mixer at tt and ss_cold against the model | doc/runs/iip3_twotone.txt |
+| `make iip3check` | two-tone IIP3 of the whole mixer at the four corners against the model | doc/runs/iip3_twotone.txt |
 | `make if2m` | a true 2 MHz IF against the zero-IF gain, schematic | doc/runs/if2m_tt.txt |
 | `make plots-design` | return loss, gain against LO level, well and LO waveforms at tt | doc/runs/gain_vs_lo_tt.txt and the plots |
 | `make plots` | the self-test transients at tt, driven by the sequencer | doc/plots/selftest_tt.png |

@@ -110,7 +110,7 @@ IIP3_CORNERS := tt,ss_cold,ss_hot,ff_hot
 IIP3_RECORD  := doc/runs/iip3_twotone.txt
 iip3check: layout
 	mkdir -p doc/runs
-	echo "# written by make iip3check: signoff sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 2; core extracted from its drawing, ifbuf, envdet and strongarm from their schematics" > $(IIP3_RECORD)
+	echo "# written by make iip3check: signoff sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 4; core extracted from its drawing, ifbuf, envdet and strongarm from their schematics" > $(IIP3_RECORD)
 	$(SIGNOFF) sim benches/design.toml twotone --corner $(IIP3_CORNERS) --samples 0 -j 4 --out build/iip3 \
 	  > build/iip3.log 2>&1; status=$$?; \
 	  for run in build/iip3/spec/twotone/*/; do \

@@ -141,6 +141,123 @@ def cascade(stages):
     return total_k1, total_k3
 
 
+# ---------------------------------------------------------------------------
+# Running quad
+# ---------------------------------------------------------------------------
+
+def window_mean(time, values, start, stop, step):
+    """Mean of a waveform on a uniform grid over start <= t < stop, which
+    must hold the whole window's samples."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ModelError("a waveform needs as many times as values")
+    chosen = (time >= start - step / 4) & (time < stop - step / 4)
+    wanted = round((stop - start) / step)
+    if wanted < 2 or abs(int(chosen.sum()) - wanted) > 1:
+        raise ModelError(f"the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns holds {int(chosen.sum())} "
+                         f"samples, not {wanted}")
+    picked = values[chosen]
+    if not numpy.all(numpy.isfinite(picked)):
+        raise ModelError("a window holds a value that is not finite")
+    return float(picked.mean())
+
+
+def phase_coefficient(phases_deg, values, harmonic=1):
+    """Complex C_m of zero-IF outputs y(phi) = sum over m of Re(C_m exp(j m phi))
+    at RF phases spread evenly over one turn: (2/N) sum y_k exp(-j m phi_k).
+
+    N phases separate the harmonics below N/2, so the first harmonic (the
+    conversion and the IM3-making part of the third-order term) comes apart
+    from the third (the third-order term through the LO's third harmonic,
+    which makes no IM3 near the IF).
+    """
+    phases = numpy.radians(numpy.asarray(phases_deg, dtype=float))
+    values = numpy.asarray(values, dtype=float)
+    count = len(phases)
+    if values.shape != phases.shape or count < 2 * harmonic + 2:
+        raise ModelError(f"harmonic {harmonic} of the RF phase needs at least {2 * harmonic + 2} phases")
+    spread = numpy.sort(numpy.mod(phases - phases[0], 2 * math.pi))
+    if numpy.max(numpy.abs(spread - 2 * math.pi * numpy.arange(count) / count)) > 1e-6:
+        raise ModelError("the RF phases must spread evenly over one turn")
+    return complex(2 / count * numpy.sum(values * numpy.exp(-1j * harmonic * phases)))
+
+
+def conversion_terms(amplitudes, coefficients):
+    """(k1, k3) of a conversion whose first phase coefficient at each RF
+    amplitude A is C(A) = k1 A + (3/4) k3 A^3 + ..., the memoryless stage
+    y = k1 x + k3 x^3 that gives the same fundamental and IM3.
+
+    Two amplitudes give k1 and k3; a third takes out the fifth-order term.
+    Both come back complex, in the phase of the conversion.
+    """
+    amplitudes = numpy.asarray(amplitudes, dtype=float)
+    coefficients = numpy.asarray(coefficients, dtype=complex)
+    if amplitudes.shape != coefficients.shape or amplitudes.ndim != 1 or len(amplitudes) < 2:
+        raise ModelError("a conversion's third-order term needs two or more RF amplitudes")
+    if numpy.any(amplitudes <= 0) or len(set(amplitudes)) != len(amplitudes):
+        raise ModelError("the RF amplitudes must be positive and distinct")
+    if not numpy.all(numpy.isfinite(coefficients)):
+        raise ModelError("a conversion coefficient is not finite")
+    orders = min(len(amplitudes), 3)
+    basis = numpy.array([amplitudes ** (2 * order) for order in range(orders)]).T
+    fit, *_ = numpy.linalg.lstsq(basis.astype(complex), coefficients / amplitudes, rcond=None)
+    if fit[0] == 0:
+        raise ModelError("the running quad converts nothing")
+    return complex(fit[0]), complex(4 / 3 * fit[1])
+
+
+def relative_stage(k1, k3):
+    """A stage with |k1| and k3 turned into k1's phase, so that the cascade
+    adds the third-order products with their true relative sign."""
+    if k1 == 0:
+        raise ModelError("a stage without gain has no intercept")
+    turn = abs(k1) / k1
+    return abs(k1), complex(k3 * turn)
+
+
+def odd_terms(inputs, outputs):
+    """(g1, g3) of y = g1 x + g3 x^3 through odd samples (x, y): exact for
+    two, least squares for more."""
+    inputs = numpy.asarray(inputs, dtype=float)
+    outputs = numpy.asarray(outputs, dtype=float)
+    if inputs.shape != outputs.shape or inputs.ndim != 1 or len(inputs) < 2:
+        raise ModelError("a third-order term needs two or more steps, as many outputs as inputs")
+    if numpy.any(inputs <= 0) or len(set(inputs)) != len(inputs):
+        raise ModelError("the steps must be positive and distinct")
+    if not numpy.all(numpy.isfinite(outputs)):
+        raise ModelError("a step's output is not finite")
+    basis = numpy.array([inputs, inputs ** 3]).T
+    fit, *_ = numpy.linalg.lstsq(basis, outputs, rcond=None)
+    return float(fit[0]), float(fit[1])
+
+
+def inverse_terms(g1, g3):
+    """(k1, k3) of x = f(y) from y = g1 x + g3 x^3: the transimpedance from a
+    drawn current against an applied voltage."""
+    if g1 == 0:
+        raise ModelError("a stage without gain has no inverse")
+    return 1 / g1, -g3 / g1 ** 4
+
+
+def offset_transfer(plus, minus, step):
+    """Transfer of a gate offset from the outputs at +step and -step."""
+    if step <= 0:
+        raise ModelError("a gate offset step must be positive")
+    return (plus - minus) / (2 * step)
+
+
+def scaled_flicker(psd, frozen, running):
+    """A flicker PSD through frozen phases, rescaled to the running quad:
+    times the squared ratio of the running transfer of its gate offset to
+    the frozen-phase one."""
+    if frozen == 0:
+        raise ModelError("a frozen-phase gate offset transfer of zero cannot be rescaled")
+    if psd < 0:
+        raise ModelError("a flicker PSD must be non-negative")
+    return psd * abs(running / frozen) ** 2
+
+
 def available_dbm(emf_amplitude, source_ohm):
     """Available power of a source of this EMF amplitude, in dBm."""
     if emf_amplitude <= 0:
@@ -189,6 +306,19 @@ def noise_figure_db(total_psd, source_psd_at_output):
     if source_psd_at_output <= 0 or total_psd < source_psd_at_output:
         raise ModelError("the source's own noise must be positive and part of the total")
     return 10 * math.log10(total_psd / source_psd_at_output)
+
+
+def shares(parts, total):
+    """{class: share} of the output noise; fails unless the parts add up to
+    the total."""
+    if total <= 0:
+        raise ModelError("the output noise must be positive")
+    if any(value < 0 or not math.isfinite(value) for value in parts.values()):
+        raise ModelError("a noise class has a negative or infinite PSD")
+    found = {name: value / total for name, value in parts.items()}
+    if abs(sum(found.values()) - 1) > 1e-9:
+        raise ModelError(f"the noise classes add to {sum(found.values()):.6f} of the output noise, not 1")
+    return found
 
 
 def flicker_corner(frequency, flicker_psd, white_psd):

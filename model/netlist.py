@@ -104,6 +104,89 @@ def mixer_devices(cells, above):
     return kit_devices(definitions, "mixer", "xdut", nets)
 
 
+def instance_cells(definitions, cell="mixer", path="xdut"):
+    """{instance path: cell} of every project subcircuit instance under one
+    instance, itself included."""
+    found = {path: cell}
+    for words in definitions[cell][1]:
+        name = words[0].lower()
+        if not name.startswith("x"):
+            continue
+        terms = [word.lower() for word in words[1:] if "=" not in word]
+        if terms and not terms[-1].startswith(KIT_PREFIX) and terms[-1] in definitions:
+            found.update(instance_cells(definitions, terms[-1], f"{path}.{name}"))
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Gate offset copy
+# ---------------------------------------------------------------------------
+
+def gate_offset_copy(cells, above, groups, values):
+    """The cells with one voltage source in series with the gates of each
+    group of kit MOSFETs, and the flat name of each source.
+
+    groups maps a label to the instance paths of its fingers, all in one
+    subcircuit that the mixer instantiates once and that the cells define;
+    values maps the label to the source's value ("dc 0 ac 0", "pwl(...)").
+    The source's + side is the fingers' new gate net, so a positive value
+    raises their gates.
+    """
+    definitions = subcircuits(logical_lines(cells) + logical_lines(above))
+    if "mixer" not in definitions:
+        raise ModelError("the levels above hold no mixer subcircuit")
+    defined_in_cells = set(subcircuits(logical_lines(cells)))
+    placed = instance_cells(definitions)
+    edits, added, names = {}, {}, {}
+    for label, paths in groups.items():
+        if not paths:
+            raise ModelError(f"the gate offset {label} has no devices")
+        parents = {path.rsplit(".", 1)[0] for path in paths}
+        if len(parents) != 1 or next(iter(parents)) not in placed:
+            raise ModelError(f"the fingers of gate offset {label} are not in one instance")
+        parent = next(iter(parents))
+        cell = placed[parent]
+        if cell not in defined_in_cells or list(placed.values()).count(cell) != 1:
+            raise ModelError(f"gate offset {label}: {cell} is not a cell instantiated once")
+        body = {words[0].lower(): words for words in definitions[cell][1]}
+        gates = set()
+        for path in paths:
+            words = body.get(path.rsplit(".", 1)[1])
+            if words is None or len(words) < 6:
+                raise ModelError(f"gate offset {label}: no MOSFET {path} in {cell}")
+            gates.add(words[2].lower())
+        if len(gates) != 1:
+            raise ModelError(f"the fingers of gate offset {label} do not share one gate net")
+        gate = gates.pop()
+        source = f"vgo_{label}"
+        moved = f"{gate}_go_{label}"
+        for path in paths:
+            edits[(cell, path.rsplit(".", 1)[1])] = (gate, moved)
+        added.setdefault(cell, []).append(f"{source} {moved} {gate} {values[label]}")
+        names[label] = f"v.{parent}.{source}"
+
+    lines, within, done = [], None, set()
+    for raw in cells.splitlines():
+        words = raw.split()
+        lowered = words[0].lower() if words else ""
+        if lowered == ".subckt" and len(words) > 1:
+            within = words[1].lower()
+        elif lowered == ".ends" and within:
+            lines += added.get(within, [])
+            within = None
+        elif within and (within, lowered) in edits:
+            gate, moved = edits[(within, lowered)]
+            if len(words) < 3 or words[2].lower() != gate:
+                raise ModelError(f"{lowered} in {within} does not carry its gate on its first line")
+            words[2] = moved
+            raw = " ".join(words)
+            done.add((within, lowered))
+        lines.append(raw)
+    if done != set(edits):
+        raise ModelError("the gate offset copy missed a finger")
+    return "\n".join(lines) + "\n", names
+
+
 def is_extracted(cells):
     """True when the core comes as one flat extracted cell."""
     definitions = subcircuits(logical_lines(cells))

@@ -21,13 +21,32 @@ STEPS_PER_PERIOD = 64
 SETTLE = 40e-9
 PERIODS = 4
 F_IF = 2e6
+# well below the IF filter, and high enough that the 1 H holds of the
+# frozen nodes stay open (628 kohm)
+F_IF_LOW = 100e3
 LO_VPP = 0.6
 SOURCE_OHM = 50.0
 
-# frozen nodes of each phase: switch gates, wells, bulk driver inputs
-FROZEN_BLOCKS = (("xquad", "lg_p"), ("xquad", "lg_n"),
-                 ("xbd_p", "g1"), ("xbd_p", "g2"), ("xbd_n", "g1"), ("xbd_n", "g2"))
+# frozen nodes of each phase: switch gates first (lg_p, then lg_n), the
+# AC-coupled inputs of each bulk driver, wells
+SWITCH_GATE_NETS = ("lg_p", "lg_n")
+DRIVER_GATE_NETS = ("g1", "g2")
+DRIVER_BLOCKS = ("xbd_p", "xbd_n")
+FROZEN_BLOCKS = (tuple(("xquad", net) for net in SWITCH_GATE_NETS)
+                 + tuple((block, net) for block in DRIVER_BLOCKS for net in DRIVER_GATE_NETS))
 WELLS = ("xdut.pw_p", "xdut.pw_n")
+
+# running quad: segments after the settling, each a guard and a window
+# The differential output current settles within one LO period of an RF or
+# gate offset step (ss_hot, extracted core), so one guard period serves.
+# Amplitudes are of the differential drain current; eight phases part the
+# third-order term's first harmonic from its third.
+RF_AMPLITUDES = (0.1e-3, 0.2e-3, 0.3e-3)
+RF_PHASES = 8
+GATE_STEP = 10e-3
+GUARD_PERIODS = 1
+WINDOW_PERIODS = 3
+RUN_EDGE = 20e-12
 
 
 def frozen_nodes(extracted):
@@ -123,12 +142,13 @@ def operating_point(header, cells, above):
     return mixer_deck("operating point", header, cells, above, [".param lo_vpp=0"], control)
 
 
-def switching(header, cells, above, extracted, out_level, gate_current, out_step):
+def switching(header, cells, above, extracted, out_level, gate_current, out_steps):
     """Deck for the switching function: two transients with the LO running
     and a small differential gate offset of each sign, the quad's outputs
     held at their rest levels so that their currents can be read; then two
-    with the held outputs moved apart by out_step of each sign, for the
-    conductance that the loads and the running quad present to the IF."""
+    for each output step with the held outputs moved apart by it, each
+    way, for the conductance that the loads and the running quad present
+    to the IF and its third-order term."""
     nodes = frozen_nodes(extracted)
     step = PERIOD / STEPS_PER_PERIOD
     stop = SETTLE + PERIODS * PERIOD
@@ -140,8 +160,10 @@ def switching(header, cells, above, extracted, out_level, gate_current, out_step
     saved = " ".join(f"v({node})" for node in nodes)
     control = [f"save i(vhold_p) i(vhold_n) v(xdut.xcore.g_p) v(xdut.xcore.g_n) {saved}"]
     names = [f"f{index}" for index in range(len(nodes))]
-    cases = (("plus", gate_current, 0.0), ("minus", -gate_current, 0.0),
-             ("load_plus", 0.0, out_step), ("load_minus", 0.0, -out_step))
+    cases = [("plus", gate_current, 0.0), ("minus", -gate_current, 0.0)]
+    for index, out_step in enumerate(out_steps):
+        prefix = "load" if index == 0 else f"load{index + 1}"
+        cases += [(f"{prefix}_plus", 0.0, out_step), (f"{prefix}_minus", 0.0, -out_step)]
     for label, current, step_out in cases:
         control += [f"alter igo dc = {current:.6g}",
                     f"alter vhold_p dc = {out_level[0] + step_out / 2:.6g}",
@@ -236,10 +258,14 @@ def port(header, cells, above):
     return mixer_deck("port transfer and gate noise", header, cells, above, body, control)
 
 
-def frozen_noise(header, cells, above, extracted, phases, injections, noise=True):
+def frozen_noise(header, cells, above, extracted, phases, injections, noise=True, offsets=None):
     """Deck for .noise at the IF at each frozen phase, with the pair's gates
     shorted at the IF (their noise arrives at the RF and is taken from the
-    port run), and for the sign of each named transfer by .ac injection."""
+    port run), for the sign of each named transfer by .ac injection, and
+    for the IF transfer of each gate offset source of a cells copy
+    ({label: flat source name}). With offsets, a differential current into
+    the outputs at the IF and well below it gives the IF filter's loss."""
+    offsets = offsets or {}
     nodes = frozen_nodes(extracted)
     body = [".param lo_vpp=0",
             *frozen_sources(nodes, phases[0], inductive=True),
@@ -249,6 +275,8 @@ def frozen_noise(header, cells, above, extracted, phases, injections, noise=True
             "vnin nin 0 dc 0 ac 1", "rnin nin 0 1 noisy=0"]
     for index, (first, second) in enumerate(injections):
         body.append(f"iinj{index} {first} {second} dc 0 ac 0")
+    if offsets:
+        body.append("iifo xdut.out_n xdut.out_p dc 0 ac 0")
     control = []
     for phase, levels in enumerate(phases):
         control += [f"alter vfrz{index} dc = {level:.6g}" for index, level in enumerate(levels)]
@@ -262,7 +290,91 @@ def frozen_noise(header, cells, above, extracted, phases, injections, noise=True
                         f"print h_re > inject_{phase}_{index}.txt",
                         "destroy all",
                         f"alter @iinj{index}[acmag] = 0"]
+        for label, source in offsets.items():
+            control += [f"alter @{source}[acmag] = 1",
+                        f"ac lin 1 {F_IF:.6g} {F_IF:.6g}",
+                        "let h_re = real(v(if_p) - v(if_n))", "let h_im = imag(v(if_p) - v(if_n))",
+                        f"print h_re h_im > offset_{phase}_{label}.txt",
+                        "destroy all",
+                        f"alter @{source}[acmag] = 0"]
+        if offsets:
+            control.append("alter @iifo[acmag] = 1")
+            for label, frequency in (("if", F_IF), ("low", F_IF_LOW)):
+                control += [f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                            "let h_re = real(v(if_p) - v(if_n))", "let h_im = imag(v(if_p) - v(if_n))",
+                            f"print h_re h_im > filter_{phase}_{label}.txt",
+                            "destroy all"]
+            control.append("alter @iifo[acmag] = 0")
     return mixer_deck("frozen-phase noise", header, cells, above, body, control)
+
+
+def running_schedule(labels):
+    """Segments of the running-quad transient after the settling, each a
+    guard period and a window of whole periods: the quad at rest, the RF
+    current at each amplitude and phase, each gate offset at +step and
+    -step.
+
+    Each segment is {name, start, from, to, amplitude, phase, steps}.
+    """
+    cases = [("rest", 0.0, 0.0, {})]
+    for amplitude in RF_AMPLITUDES:
+        for index in range(RF_PHASES):
+            phase = 360.0 * index / RF_PHASES
+            cases.append((rf_segment(amplitude, phase), amplitude, phase, {}))
+    for label in labels:
+        for sign in (1, -1):
+            cases.append((offset_segment(label, sign), 0.0, 0.0, {label: sign * GATE_STEP}))
+    segments, time = [], SETTLE
+    for name, amplitude, phase, steps in cases:
+        begin = time + GUARD_PERIODS * PERIOD
+        time = begin + WINDOW_PERIODS * PERIOD
+        segments.append({"name": name, "start": begin - GUARD_PERIODS * PERIOD, "from": begin, "to": time,
+                         "amplitude": amplitude, "phase": phase, "steps": steps})
+    return segments
+
+
+def rf_segment(amplitude, phase):
+    return f"rf_{amplitude * 1e6:.0f}ua_{phase:.0f}"
+
+
+def offset_segment(label, sign):
+    return f"go_{label}_{'plus' if sign > 0 else 'minus'}"
+
+
+def _steps(segments, value, rest=0.0):
+    """PWL points holding each segment's value from its start, reached in
+    RUN_EDGE, from rest before the first."""
+    points = [(0.0, rest)]
+    for segment in segments:
+        points += [(segment["start"], points[-1][1]), (segment["start"] + RUN_EDGE, value(segment))]
+    return "pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"
+
+
+def running_quad(header, cells, above, out_level, segments, labels):
+    """Deck for the running quad, LO on and outputs held, through the
+    segments of running_schedule. The cells are a gate offset copy whose
+    source values read {label}; each becomes its PWL here."""
+    step = PERIOD / STEPS_PER_PERIOD
+    stop = segments[-1]["to"]
+    for label in labels:
+        marker = "{" + label + "}"
+        if marker not in cells:
+            raise ModelError(f"the cells copy holds no gate offset {label}")
+        cells = cells.replace(marker, _steps(segments, lambda segment: segment["steps"].get(label, 0.0)))
+    body = [f".param lo_vpp={LO_VPP}",
+            "* outputs held at rest",
+            f"vhold_p xdut.out_p 0 dc {out_level[0]:.6g}",
+            f"vhold_n xdut.out_n 0 dc {out_level[1]:.6g}",
+            "* RF into the pair's drains, amplitude and phase as node voltages",
+            f"vmq_amp mq_amp 0 {_steps(segments, lambda seg: seg['amplitude'])}",
+            f"vmq_ph mq_ph 0 {_steps(segments, lambda seg: math.radians(seg['phase']))}",
+            f"bmq xdut.xcore.d_n xdut.xcore.d_p i = 0.5*v(mq_amp)*sin({2 * math.pi * F_LO:.12g}*time + v(mq_ph))"]
+    control = ["save i(vhold_p) i(vhold_n)",
+               f"tran {step:.6g} {stop:.9g} {SETTLE:.6g} {step:.6g}",
+               "linearize",
+               "let i_p = i(vhold_p)", "let i_n = i(vhold_n)",
+               "wrdata running.dat i_p i_n"]
+    return mixer_deck("running quad", header, cells, above, body, control)
 
 
 def transistor_gain(header, cells, above):

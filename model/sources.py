@@ -244,12 +244,12 @@ class Classifier:
             return "other"
         if ends & (set(OUTPUTS) | set(IF_NETS)):
             return "loads"
-        # the tail, the replicas and their mirrors: on bias nets, on the core's
-        # own nets or a bias block's, and the supplies only
-        bias = [where in BIAS_NETS or where in SUPPLIES or where[0] == ""
-                or self.core_blocks.get(where[0]) in BIAS_BLOCKS for where in terminals]
-        if all(bias) and (terminals & set(BIAS_NETS)
-                          or any(self.core_blocks.get(block) in BIAS_BLOCKS for block, _ in terminals)):
+        # the tail, the replicas and their mirrors: on bias nets, the supplies,
+        # and the core's own nets or a bias block's other than the signal's
+        signal = set(PAIR_GATES) | set(PAIR_DRAINS)
+        bias = [where in BIAS_NETS or where in SUPPLIES or self.core_blocks.get(where[0]) in BIAS_BLOCKS
+                or (where[0] == "" and where not in signal) for where in terminals]
+        if all(bias) and not terminals <= set(SUPPLIES):
             return "tail"
         raise ModelError(f"cannot classify {path} ({model}) on nets {', '.join(nets)}: "
                          "no class of the noise budget takes it")

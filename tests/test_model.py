@@ -395,6 +395,24 @@ xcmp det_p det_n cmp_clk cmp_q vdd vss strongarm
 
 NFET, PFET, RES = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po"
 
+# the core's schematic with a bleeder bias net vbl that the transconductor
+# exports
+CORE = """
+.subckt core rf_p rf_n lo_p lo_n out_p out_n iref bulk_en pw_p pw_n vdd vss
+xgm   rf_p rf_n d_p d_n g_p g_n tail vg iref vlob vbl vdd vss gm
+xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vlob vdd vss quad
+xbd_p lo_p pw_p d_p d_n bulk_en vdd vss bulkdrv
+xbd_n lo_n pw_n d_p d_n bulk_en vdd vss bulkdrv
+.ends core
+"""
+
+
+@pytest.fixture
+def core_sp(tmp_path):
+    path = tmp_path / "core.sp"
+    path.write_text(CORE)
+    return path
+
 
 def core_devices(core, block):
     """One device of each kind, with its flat nets; block(name, net) writes
@@ -415,12 +433,13 @@ def core_devices(core, block):
         f"{core}13": (NFET, [block("xgm", "xrep"), "xdut.xcore.vg", "0", "0"]),
         f"{core}14": (RES, ["vdd", "xdut.xcore.d_n", "0"]),
         f"{core}15": (NFET, ["xdut.xcore.d_p", "lo_p", "0", "0"]),
+        f"{core}16": (PFET, ["xdut.xcore.vbl", "xdut.xcore.vbl", "vdd", "vdd"]),
     }
 
 
 EXPECTED = {"1": "pair", "2": "pair", "3": "switch", "4": "switch", "5": "tail", "6": "bleeders",
             "7": "tail", "8": "gatebias", "9": "other", "10": "wells", "11": "wells", "12": "other", "13": "tail",
-            "14": "bleeders"}
+            "14": "bleeders", "16": "tail"}
 
 OUTSIDE = {
     "xdut.xifbuf.xrl_p": (RES, ["vdd", "xdut.out_p", "0"]),
@@ -431,11 +450,11 @@ OUTSIDE = {
 }
 
 
-def test_devices_are_classed_by_nets_on_schematic_and_extracted_core():
+def test_devices_are_classed_by_nets_on_schematic_and_extracted_core(core_sp):
     schematic = {path: entry for path, entry in core_devices("xdut.xcore.xdev", lambda b, n: f"xdut.xcore.{b}.{n}").items()}
     extracted = {path: entry for path, entry in core_devices("xdut.xcore.x", lambda b, n: f"xdut.xcore.{b}_{n}").items()}
     for devices, prefix in ((schematic, "xdut.xcore.xdev"), (extracted, "xdut.xcore.x")):
-        classify = Classifier({**devices, **OUTSIDE}, ABOVE)
+        classify = Classifier({**devices, **OUTSIDE}, ABOVE, core_sp)
         for suffix, wanted in EXPECTED.items():
             assert classify.device_class(prefix + suffix) == wanted, prefix + suffix
         with pytest.raises(ModelError, match="cannot classify"):
@@ -447,37 +466,37 @@ def test_devices_are_classed_by_nets_on_schematic_and_extracted_core():
         assert classify.source_class("rif_p") == "other"
 
 
-def test_unnamed_chain_nets_take_their_ends_and_a_stray_device_fails():
+def test_unnamed_chain_nets_take_their_ends_and_a_stray_device_fails(core_sp):
     devices = {
         "xdut.xcore.x0": (RES + "_0p35", ["xdut.pw_p", "xdut.xcore.net_1_2", "0"]),
         "xdut.xcore.x1": (RES + "_0p35", ["xdut.xcore.net_1_2", "xdut.xcore.net_3_4", "0"]),
         "xdut.xcore.x2": (RES + "_0p35", ["0", "xdut.xcore.net_3_4", "0"]),
     }
-    classify = Classifier(devices, ABOVE)
+    classify = Classifier(devices, ABOVE, core_sp)
     assert classify.device_class("xdut.xcore.x1") == "wells"
     assert classify.device_class("xdut.xcore.x2") == "wells"
     stray = {**devices, "xdut.xcore.x5": (NFET, ["vdd", "lo_p", "0", "0"])}
     with pytest.raises(ModelError, match="cannot classify xdut.xcore.x5"):
-        Classifier(stray, ABOVE).device_class("xdut.xcore.x5")
-    # a core device on the core's own nets with no bias net is no replica
+        Classifier(stray, ABOVE, core_sp).device_class("xdut.xcore.x5")
+    # a core device on the signal's nets is no replica
     loose = {**devices, "xdut.xcore.x7": (NFET, ["xdut.xcore.d_p", "xdut.xcore.d_n", "0", "0"])}
     with pytest.raises(ModelError, match="cannot classify xdut.xcore.x7"):
-        Classifier(loose, ABOVE).device_class("xdut.xcore.x7")
+        Classifier(loose, ABOVE, core_sp).device_class("xdut.xcore.x7")
     lone = {**devices, "xdut.xcore.x6": (NFET, ["xdut.xcore.net_9_9", "vdd", "0", "0"])}
     with pytest.raises(ModelError, match="no name"):
-        Classifier(lone, ABOVE)
+        Classifier(lone, ABOVE, core_sp)
 
 
-def test_switches_group_by_gate_and_drain():
+def test_switches_group_by_gate_and_drain(core_sp):
     devices = core_devices("xdut.xcore.x", lambda b, n: f"xdut.xcore.{b}_{n}")
     del devices["xdut.xcore.x15"]
     devices["xdut.xcore.x20"] = (NFET, ["xdut.out_p", "xdut.xcore.xquad_lg_p", "xdut.xcore.d_p", "xdut.pw_p"])
     devices["xdut.xcore.x21"] = (NFET, ["xdut.xcore.d_p", "xdut.xcore.xquad_lg_p", "xdut.out_p", "xdut.pw_p"])
-    classify = Classifier(devices, ABOVE)
+    classify = Classifier(devices, ABOVE, core_sp)
     with pytest.raises(ModelError, match="not four"):
         bench.switch_groups(devices, classify)
     devices["xdut.xcore.x22"] = (NFET, ["xdut.out_p", "xdut.xcore.xquad_lg_n", "xdut.xcore.d_n", "xdut.pw_n"])
-    classify = Classifier(devices, ABOVE)
+    classify = Classifier(devices, ABOVE, core_sp)
     groups = bench.switch_groups(devices, classify)
     assert groups == {"lgn_dn": ["xdut.xcore.x22"], "lgn_dp": ["xdut.xcore.x4"],
                       "lgp_dn": ["xdut.xcore.x3"], "lgp_dp": ["xdut.xcore.x20", "xdut.xcore.x21"]}

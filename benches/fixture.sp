@@ -5,7 +5,7 @@
 * .param lines after this file, since the last .param of a name wins.
 
 * default conditions
-.param i_ref=100u i_th=1.5u
+.param i_ref=100u i_th=1.65u
 .param f_lo=2.44e9 lo_vpp=0.6 lo_cm=1.25 lo_delay=0
 .param f_rf=2.44e9 rf_emf=0 rf_phase=0 rf_stop=1
 .param bulk_a=1 bulk_b=1 t_toggle=1
@@ -14,7 +14,7 @@
 .param det_a=1 det_b=1 t_det=0 tr_det=2n
 
 * L-section, Q of 10 at 2.44 GHz
-.param l_sec=2.9n r_sec={2*3.14159265*2.44e9*l_sec/10} c_sec=1.1p
+.param l_sec=4.0n r_sec={2*3.14159265*2.44e9*l_sec/10} c_sec=0.75p
 
 * supply and bench currents
 vdd   vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd})

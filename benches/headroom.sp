@@ -23,19 +23,22 @@ egp  pg_p  0 xdut.xcore.g_p  0 1
 egn  pg_n  0 xdut.xcore.g_n  0 1
 edp  pd_p  0 xdut.xcore.d_p      0 1
 edn  pd_n  0 xdut.xcore.d_n      0 1
+esp  ps_p  0 xdut.xcore.xgm.s_p  0 1
+esn  ps_n  0 xdut.xcore.xgm.s_n  0 1
 evb  pvbn  0 iref                0 1
 
 * pair halves and one tail unit, sized as in gm
-xpp pd_p pg_p ptail 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=53.9
-xpn pd_n pg_n ptail 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=53.9
+* The pair's sources sit above the tail by the degeneration's drop.
+xpp pd_p pg_p ps_p 0 sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
+xpn pd_n pg_n ps_n 0 sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
 xpt ptail pvbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 .control
 set num_threads=1
-save v(ptail) v(pd_p) v(pd_n)
+save v(ptail) v(pd_p) v(pd_n) v(ps_p) v(ps_n)
 + @m.xpp.msky130_fd_pr__nfet_01v8[vdsat] @m.xpn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xpt.msky130_fd_pr__nfet_01v8[vdsat]
 
@@ -49,8 +52,8 @@ foreach mvpp 400 600
   alterparam lo_vpp = {$mvpp/1000}
   reset
   tran 4p $&t_to 0 4p
-  let m_p = v(pd_p) - v(ptail) - @m.xpp.msky130_fd_pr__nfet_01v8[vdsat]
-  let m_n = v(pd_n) - v(ptail) - @m.xpn.msky130_fd_pr__nfet_01v8[vdsat]
+  let m_p = v(pd_p) - v(ps_p) - @m.xpp.msky130_fd_pr__nfet_01v8[vdsat]
+  let m_n = v(pd_n) - v(ps_n) - @m.xpn.msky130_fd_pr__nfet_01v8[vdsat]
   let m_t = v(ptail) - @m.xpt.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran pair_p min m_p from=$&t_from to=$&t_to
   meas tran pair_n min m_n from=$&t_from to=$&t_to

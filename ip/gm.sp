@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------------
 * One replica stack sets both the pair's gate bias vg and the switch-gate
 * bias vlob, so the tail, the pair and the switches keep their saturation
-* margins together as the corner moves the thresholds.
+* margins together as the corner moves the thresholds. Half of each side's
+* current is bled from vdd into d_p and d_n, so the switches carry 0.8 of
+* the pair's 1.6 mA a side and their flicker at the IF falls with it.
 
 .subckt gm rf_p rf_n d_p d_n g_p g_n tail vg iref vlob vdd vss
 
@@ -17,7 +19,7 @@ xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 * in the diode loop with the bench's current source, 3 degrees of margin.
 xcvbn iref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* tail, ten reference units for 1.0 mA
+* tail, 32 reference units for 3.2 mA
 xmt1  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmt2  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmt3  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -28,14 +30,60 @@ xmt7  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=2
 xmt8  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmt9  tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmt10 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt11 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt12 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt13 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt14 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt15 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt16 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt17 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt18 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt19 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt20 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt21 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt22 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt23 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt24 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt25 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt26 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt27 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt28 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt29 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt30 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt31 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt32 tail iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * input pair
-* W 40 L 0.25: gm/ID near 9 at 105 C; L 0.25 halves gds, which at L 0.15
-* took a tenth of the signal current from the switches at the hot corners
-xm1 d_p g_p tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm2 d_n g_n tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
+* W 80 L 0.25 at 20 uA/um; L 0.25 halves gds, which at L 0.15 took a tenth
+* of the signal current from the switches at the hot corners
+xm1 d_p g_p s_p vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
+xm2 d_n g_n s_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* degeneration, 34 ohm a side, three heads in parallel
+* gm R near 0.6 flattens gm from -40 to 105 C to 1.23 from 1.39, so the
+* cold corners keep their RF current under the switches' 0.8 mA.
+xrd_p1 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrd_p2 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrd_p3 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrd_n1 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrd_n2 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrd_n3 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* bleeders, 0.8 mA a side, eight times the bleed diode
+* L 0.5 at gm/ID near 4: their channel noise is a fifth of the pair's.
+xmb_p d_p vbl vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+xmb_n d_n vbl vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+
+* bleed bias, a 100 uA copy of iref into the bleed diode
+xmbm vbl iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmbd vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcvbl vbl vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * input coupling, 3.2 pF per side
 xcin_p rf_p g_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
@@ -59,24 +107,28 @@ xmps vg  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
 xmpl vlob vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
 + ad=23.2 as=26.1 pd=164.6 ps=185.2
 
-* pair replica, one fifth of a pair device, gives vg
-xmrg vg vg xrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* pair replica, a sixteenth of a pair device, gives vg
+xmrg vg vg srep vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* replica degeneration, 16 times a side's, 54 mV at 100 uA
+xrdr srep xrep vss sky130_fd_pr__res_high_po w=1.41 l=1.13
 
 * switch replica, gives vlob
 * Two thirds of the switches' crossing density: its lower VGS offsets most
 * of its own body effect, since its body is at vss and theirs is not.
-xmrs vlob vlob arep vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmrs vlob vlob arep vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8
++ ad=8.7 as=10.875 pd=62.32 ps=77.9
 
-* pair headroom, about 2.4 kohm at 100 uA
-xrh  arep xrep vss sky130_fd_pr__res_high_po w=0.35 l=1.5
+* pair headroom and degeneration drop, about 2.6 kohm at 100 uA
+xrh  arep xrep vss sky130_fd_pr__res_high_po w=0.35 l=1.64
 
 * common bottom, both branches
 * In triode with its gate on vg, so its 200 uA drop rises with temperature
-* as the tail's VDSAT does; xrep is where the tail node sits.
-xmrb xrep vg vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1
-+ ad=1.856 as=1.856 pd=13.38 ps=13.38
+* as the tail's VDSAT does; xrep is where the tail node sits. Narrower
+* than the pair's drop alone would need, as vg carries the degeneration.
+xmrb xrep vg vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 nf=1
++ ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * decoupling, 0.8 pF each
 xcvg vg   vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -5,11 +5,12 @@
 .subckt ifbuf out_p out_n if_p if_n vbn vdd vss
 
 * loads
-* 1.2 kohm at tt, 0.6 V drop at 0.5 mA; 2.85 um body for matching and low 1/f
-xrl_p vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=9.3
-xrl_n vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=9.3
+* 0.6 kohm at tt, 0.48 V drop at the switches' 0.8 mA; 2.85 um body for
+* matching and low 1/f
+xrl_p vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=4.65
+xrl_n vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=4.65
 
-* IF filter, differential pole 20 MHz at tt, 15 MHz at ss_hot
+* IF filter, differential pole 42 MHz at tt, 30 MHz at ss_hot
 * The differential MIM is split in two with opposite plates so that each load
 * node carries one bottom plate.
 xcd_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25

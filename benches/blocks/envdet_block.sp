@@ -20,7 +20,7 @@ envdet block bench, detector and comparator
 
 * tone: amplitude per side, frequency, start
 .param amp=0.1 ftone=1meg ton=1u
-.param ithr=1.5u
+.param ithr=1.65u
 * det_en level before the release at trel, as a fraction of vdd
 .param den0=0 trel=1u
 

@@ -5,10 +5,13 @@
 that signoff hands over, runs Middlebrook's voltage and current injections in
 the whole mixer, and prints the phase margin of every loop.
 
-The break is made at run time, at the inverter end of the stage's feedback
-resistor, so the drawn and extracted cells keep no probe source. It finds the
-resistor by its two nets: oN and gN inside the bulkdrv subcircuit of a
-schematic, or INSTANCE_oN and INSTANCE_gN in a flat extracted core.
+Each stage's pfet takes its gate bias from the stage output through a
+res_high_po, which closes the stage's only DC loop; the nfet gate is biased
+from the driver bias and closes none, nor does the open-loop bias block. The
+break is made at run time, at the output end of that resistor, so the drawn
+and extracted cells keep no probe source. It finds the resistor by its two
+nets: oN and gpN inside the bulkdrv subcircuit of a schematic, or INSTANCE_oN
+and INSTANCE_gpN in a flat extracted core.
 
     python3 benches/loopgain.py            (as a signoff command bench)
 """
@@ -28,6 +31,11 @@ from model.netlist import bench_arguments, levels_above  # noqa: E402
 
 STAGES = (1, 2)
 DRIVERS = ("xbd_p", "xbd_n")
+
+
+def loop_ends(stage):
+    """Nets of a stage's loop resistor: the stage output and the pfet gate."""
+    return f"o{stage}", f"gp{stage}"
 
 
 class LoopError(Exception):
@@ -120,17 +128,17 @@ def break_loops(text):
 
 
 def _stage(within, first, second):
-    """(instance prefix, stage, index of the inverter end) of a feedback resistor, or None."""
+    """(instance prefix, stage, index of the output end) of a loop resistor, or None."""
+    ends = {first.lower(): 0, second.lower(): 1}
     for stage in STAGES:
+        out, back = loop_ends(stage)
         if within == "bulkdrv":
-            ends = {first.lower(): 0, second.lower(): 1}
-            if f"o{stage}" in ends and f"g{stage}" in ends:
-                return "", stage, ends[f"o{stage}"]
+            if out in ends and back in ends:
+                return "", stage, ends[out]
         else:
             for prefix in DRIVERS:
-                ends = {first.lower(): 0, second.lower(): 1}
-                if f"{prefix}_o{stage}" in ends and f"{prefix}_g{stage}" in ends:
-                    return prefix, stage, ends[f"{prefix}_o{stage}"]
+                if f"{prefix}_{out}" in ends and f"{prefix}_{back}" in ends:
+                    return prefix, stage, ends[f"{prefix}_{out}"]
     return None
 
 
@@ -210,7 +218,7 @@ def loop_gain(voltage_run, current_run):
     gains = []
     for v_out, v_feed, i_return in zip(out, feed, through):
         tv = -v_out / v_feed
-        # the source current runs from the inverter into the feed node, where
+        # the source current runs from the stage output into the feed node, where
         # the injected ampere joins it on its way into the resistor
         ti = -i_return / (i_return + 1)
         gains.append(combined(tv, ti))

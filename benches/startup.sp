@@ -26,13 +26,17 @@ set wr_vecnames
 * the sign-off renames with the core's other nets when the core is extracted
 set bd_p = xcore.xbd_p.
 set bd_n = xcore.xbd_n.
+set db = xcore.xdb.
 set gm = xcore.xgm.
 set quad = xcore.xquad.
-* mixer path, switch-gate bias, then every detector node
+* mixer path, driver bias and drivers, switch-gate bias, then every
+* detector node
 save v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.pw_p) v(xdut.pw_n) v(if_p) v(if_n)
-+ v(xdut.{$bd_p}o1) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
++ v(xdut.xcore.nb) v(xdut.{$db}pb) v(xdut.{$db}sw)
++ v(xdut.{$bd_p}gn1) v(xdut.{$bd_p}gp1) v(xdut.{$bd_p}o1)
++ v(xdut.{$bd_p}gn2) v(xdut.{$bd_p}gp2) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
 + v(xdut.xcore.vlob) v(xdut.{$quad}lg_p) v(xdut.{$quad}lg_n)
 + v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep)
 + v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)
@@ -43,7 +47,9 @@ tran 1n 2u 0 2n uic
 wrdata startup.dat v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.pw_p) v(xdut.pw_n) v(if_p) v(if_n)
-+ v(xdut.{$bd_p}o1) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
++ v(xdut.xcore.nb) v(xdut.{$db}pb) v(xdut.{$db}sw)
++ v(xdut.{$bd_p}gn1) v(xdut.{$bd_p}gp1) v(xdut.{$bd_p}o1)
++ v(xdut.{$bd_p}gn2) v(xdut.{$bd_p}gp2) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
 + v(xdut.xcore.vlob) v(xdut.{$quad}lg_p) v(xdut.{$quad}lg_n)
 + v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep)
 + v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)

@@ -1,71 +1,81 @@
 * ---------------------------------------------------------------------------
-* bulkdrv.sp    AC-coupled inverter bulk driver for one p-well
+* bulkdrv.sp    Split-gate inverter bulk driver for one p-well
 * ---------------------------------------------------------------------------
-* Each stage's input cap against its Miller-divided feedback resistor gives
-* the lead that cancels most of the inverter lag at 2.44 GHz. The stability
-* bench breaks each loop at the inverter end of its feedback resistor in a
-* copy of the netlist.
-* The two loops are coupled through xcc: stage 1 drives the gate of stage 2,
-* which stage 2's own loop holds near a virtual ground below its crossing.
-* Stage 1 is therefore the stronger and faster stage, with the lower Rf.
-* The inverters are low-threshold devices: with nfet_01v8 and pfet_01v8 the
-* two thresholds add to 1.70 V at ss, -40 C, over the 1.62 V supply, and
-* the stages idled below threshold with the drive nearly off.
+* Each stage's nfet and pfet gates are AC-coupled from the stage input apart.
+* The nfet gate rests at nb, the replica diode in drvbias, so the nfet
+* carries a set multiple of the bias current at every corner instead of
+* relying on two thresholds summing under the supply. The pfet gate rests at
+* the stage output through a res_high_po, so the pfet sets the output a VSG
+* under vdd and carries the nfet's current. That resistor closes the stage's
+* only DC loop; the stability bench breaks it at its output end.
+* The gate resistors are short: with the coupling caps they put each gate's
+* corner between 1.1 and 2.2 GHz, whose lead cancels most of the lag of the
+* capacitive loads at 2.44 GHz, and each stage rejects 10 MHz by over 40 dB.
 
-.subckt bulkdrv lo pw s_a s_b en vdd vss
+.subckt bulkdrv lo pw s_a s_b en nb vdd vss
 
 * ---------------------------------------------------------------------------
 * Stage 1
 * ---------------------------------------------------------------------------
-* 90 fF, wins back the swing that the low Rf takes from g1
-xcin  lo g1 sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+* 84 fF and 34 fF, about eight and one and a half times the gates
+xcn1  lo gn1 sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+xcp1  lo gp1 sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
 
-* low-vt pair; the pfet at 0.35 um, its least length
-xmn1  o1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmp1  o1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2
-+ ad=2.03 as=4.06 pd=14.58 ps=29.16
+* 1.46 kohm, nfet gate corner near 1.1 GHz
+xrn1  nb gn1 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+* 2.33 kohm, pfet gate corner near 1.2 GHz
+xrp1  o1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=1.37
 
-* 2.5 kohm: also loads o1, lifting its pole above the loop's crossing
-xrf1  o1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=1.7
+* three replica fingers, about 0.22 mA at tt
+xmn1  o1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
++ ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmp1  o1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5
++ ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * ---------------------------------------------------------------------------
 * Stage 2, parked high while en is low
 * ---------------------------------------------------------------------------
-xcc   o1 g2 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+* 38 fF and 22 fF
+xcn2  o1 gn2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xcp2  o1 gp2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* low-vt pair, drives the well
+* 1.46 kohm and 2.06 kohm, gate corners near 2.2 and 1.3 GHz
+xrn2  nb gn2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrp2  o2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=1.1
+
+* three replica fingers; the wide pfet lowers the gain at 10 MHz, where
+* it is diode-connected through xrp2
 * Fingers of 5 um and over only: nfet fingers of 2 and 3 um land in bins
 * whose u0 goes negative at some corners (bulk driver bin note).
-xmn2  o2 g2 n2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmp2  o2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=0.35 nf=3
-+ ad=3.287 as=3.287 pd=23.83 ps=23.83
+xmn2  o2 gn2 n2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
++ ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmp2  o2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* enable foot, twice the stage nfet
-xmne  n2 ens vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74
+* enable foot, under 10 mV at the stage current
+xmne  n2 ens vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * park pull-up, on while en is low
 xmpk  o2 ens vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* about 1.9 kohm: the lead that holds the well within 45 degrees of its
-* LO phase at ss_cold with the low-vt stage
-xrf2  o2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=1.39
-
-* enable filter, 50 kohm and 200 fF, about 12 ns
-* Parking lifts o2 by 1 V and the well by nearly a third of that; spread
-* over several well time constants, the step stays under 15 mV.
+* enable filter, 53 kohm and 0.81 pF, about 43 ns
+* Parking lifts o2 by up to 1 V and the well by nearly half of that
+* through xcout. With a 12 ns filter and a 160 fF xcout the lift reached
+* 0.274 V of forward bias at ff, 1.98 V, -40 C with high passives; spread
+* over 43 ns it stays under the well's steady peak.
 xren  en ens vss sky130_fd_pr__res_high_po w=0.35 l=52.71
-xcen  vss ens sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcen  vss ens sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---------------------------------------------------------------------------
 * Well coupling
 * ---------------------------------------------------------------------------
-* 77 fF into 22 fF of pad plus about 160 fF of well and switch junctions
-xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xcpad vss pw sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* 153 fF into 15 fF of pad plus about 160 fF of well and switch junctions
+* The pad sets the well swing: see the bulk driver note on the specification's
+* devices for the swing against its size.
+xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59
+xcpad vss pw sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
 
 * well DC from the source common mode, 24 kohm each
 xrwa  pw s_a vss sky130_fd_pr__res_high_po w=0.35 l=23.35

@@ -70,44 +70,65 @@ def test_loop_without_crossing_fails():
 
 
 SCHEMATIC = """\
-.subckt bulkdrv lo pw s_a s_b en vdd vss
-xcin lo g1 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xrf1 o1 g1 vss sky130_fd_pr__res_high_po w=0.35
-+ l=7.3
-xrf2 g2 o2 vss sky130_fd_pr__res_high_po w=0.35 l=3.29
+.subckt bulkdrv lo pw s_a s_b en nb vdd vss
+xcn1 lo gn1 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xrn1 nb gn1 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrp1 o1 gp1 vss sky130_fd_pr__res_high_po w=0.35
++ l=1.2
+xrn2 nb gn2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrp2 gp2 o2 vss sky130_fd_pr__res_high_po w=0.35 l=1.6
 xrwa pw s_a vss sky130_fd_pr__res_high_po w=0.35 l=23.35
 .ends bulkdrv
 """
 
 FLAT = """\
 .subckt core rf_p rf_n lo_p lo_n
-X1 xbd_p_o1 xbd_p_g1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-X2 xbd_n_o1 xbd_n_g1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-X3 xbd_p_g2 xbd_p_o2 vss sky130_fd_pr__res_high_po w=0.35 l=3.29
-X4 xbd_n_o2 xbd_n_g2 vss sky130_fd_pr__res_high_po w=0.35 l=3.29
+X1 xbd_p_o1 xbd_p_gp1 vss sky130_fd_pr__res_high_po w=0.35 l=1.2
+X2 xbd_n_o1 xbd_n_gp1 vss sky130_fd_pr__res_high_po w=0.35 l=1.2
+X3 xbd_p_gp2 xbd_p_o2 vss sky130_fd_pr__res_high_po w=0.35 l=1.6
+X4 xbd_n_o2 xbd_n_gp2 vss sky130_fd_pr__res_high_po w=0.35 l=1.6
+X5 nb xbd_p_gn1 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+X6 xdb_sw vss vss sky130_fd_pr__res_high_po w=0.35 l=12
 .ends core
 """
 
 
-def test_schematic_break_at_inverter_end():
+def test_schematic_break_at_output_end():
     text, loops = loopgain.break_loops(SCHEMATIC)
-    assert "xrf1 lgf1 g1 vss" in text
-    assert "xrf2 g2 lgf2 vss" in text
+    assert "xrp1 lgf1 gp1 vss" in text
+    assert "xrp2 gp2 lgf2 vss" in text
     assert "vlg1 o1 lgf1 dc 0 ac 0" in text and "ilg2 0 lgf2 dc 0 ac 0" in text
     labels = [label for label, *_ in loopgain.probes(loops)]
     assert labels == ["bd_n_lg1", "bd_n_lg2", "bd_p_lg1", "bd_p_lg2"]
 
 
+def test_nfet_gate_and_bias_resistors_stay_whole():
+    text, loops = loopgain.break_loops(SCHEMATIC)
+    assert "xrn1 nb gn1 vss" in text and "xrn2 nb gn2 vss" in text
+    assert len(loops) == 2
+    flat, found = loopgain.break_loops(FLAT)
+    assert "X5 nb xbd_p_gn1 vss" in flat and "X6 xdb_sw vss vss" in flat
+    assert len(found) == 4
+
+
 def test_flat_break_names_each_driver():
     text, loops = loopgain.break_loops(FLAT)
     assert "vlg_xbd_p_1 xbd_p_o1 lgf_xbd_p_1 dc 0 ac 0" in text
-    assert "X3 xbd_p_g2 lgf_xbd_p_2 vss" in text
+    assert "X3 xbd_p_gp2 lgf_xbd_p_2 vss" in text
     found = {label: (source, out) for label, source, out, _ in loopgain.probes(loops)}
     assert found["bd_n_lg2"] == ("xdut.xcore.vlg_xbd_n_2", "xdut.xcore.xbd_n_o2")
 
 
 def test_missing_loop_fails():
     _, loops = loopgain.break_loops(FLAT.replace("X4 xbd_n_o2", "X4 xbd_n_o3"))
+    with pytest.raises(loopgain.LoopError, match="not"):
+        loopgain.probes(loops)
+
+
+def test_former_feedback_resistor_is_not_a_loop():
+    # a resistor from o1 to the former shared gate g1 is no longer a stage loop
+    former = SCHEMATIC.replace("xrp1 o1 gp1", "xrf1 o1 g1")
+    _, loops = loopgain.break_loops(former)
     with pytest.raises(loopgain.LoopError, match="not"):
         loopgain.probes(loops)
 

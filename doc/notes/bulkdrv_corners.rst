@@ -123,3 +123,20 @@ extracted core):
 The well swing now holds at every corner. The phase at ss_cold keeps only
 2.9 degrees of the 45 allowed, and the loops' least margin is 2.5 degrees
 over 60. The drivers add about 2 mW at tt.
+
+4 Drivers rebuilt on the specification's devices
+================================================
+
+The low-threshold devices of section 3 are outside the specification's
+device set, and those drivers drew 2.29 mA at tt (bulkdrv block bench,
+400 mVpp, schematic). The drivers are now split-gate inverters of
+nfet_01v8 and pfet_01v8 whose nfets carry a multiple of a bias current
+mirrored from iref, so they conduct at ss_cold without the thresholds
+summing under the supply. The design and its runs are in the note Bulk
+drivers on the specification's devices, and the choice of its bias in
+the note Bulk driver bias over temperature. On the whole mixer at 400 mVpp
+(bulkgain, schematic) the well now swings 117.5 mV at 20.9 degrees of lag
+at ss_cold and 118.5 mV at 4.0 degrees at tt. At ff with high passives,
+1.98 V and -40 C the wellbias bench gives 0.205 V (schematic), with the
+well pull-down of section 3 kept and the enable filter lengthened to
+about 43 ns.

@@ -48,7 +48,7 @@ def _drain_on_sources(model, nets):
 
 
 def _in_driver(cell, nets):
-    return cell == "bulkdrv" or cell == "drvbias" or any(net.startswith(("xbd_", "xdrvbias_")) for net in nets)
+    return cell == "bulkdrv" or cell == "drvbias" or any(net.startswith(("xbd_", "xdb_")) for net in nets)
 
 
 def _load(model, nets):

@@ -71,10 +71,10 @@ xcen  vss ens sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ---------------------------------------------------------------------------
 * Well coupling
 * ---------------------------------------------------------------------------
-* 153 fF into 15 fF of pad plus about 160 fF of well and switch junctions
+* 245 fF into 15 fF of pad plus about 260 fF of well and switch junctions
 * The pad sets the well swing: see the bulk driver note on the specification's
 * devices for the swing against its size.
-xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59
+xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=10.87 l=10.87
 xcpad vss pw sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
 
 * well DC from the source common mode, 24 kohm each

@@ -30,7 +30,7 @@ SOURCE_OHM = 50.0
 # frozen nodes of each phase: switch gates first (lg_p, then lg_n), the
 # AC-coupled inputs of each bulk driver, wells
 SWITCH_GATE_NETS = ("lg_p", "lg_n")
-DRIVER_GATE_NETS = ("g1", "g2")
+DRIVER_GATE_NETS = ("gn1", "gp1", "gn2", "gp2")
 DRIVER_BLOCKS = ("xbd_p", "xbd_n")
 FROZEN_BLOCKS = (tuple(("xquad", net) for net in SWITCH_GATE_NETS)
                  + tuple((block, net) for block in DRIVER_BLOCKS for net in DRIVER_GATE_NETS))

@@ -47,7 +47,7 @@ SUPPLIES = (("bench", "vdd"), ("bench", "0"))
 # blocks whose every device is one class, by subcircuit
 # (the transconductor's block is not one: its pair, gate bias and replicas
 # differ, and only its inner nets mark the replicas)
-BLOCK_CLASSES = {"bulkdrv": "wells", "wells": "wells", "ifbuf": "loads",
+BLOCK_CLASSES = {"bulkdrv": "wells", "drvbias": "wells", "wells": "wells", "ifbuf": "loads",
                  "envdet": "other", "strongarm": "other"}
 
 # bench elements of the fixture, by name; the rest are other

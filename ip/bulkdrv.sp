@@ -43,12 +43,12 @@ xcp2  o1 gp2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xrn2  nb gn2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 xrp2  o2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 
-* three replica fingers; the wide pfet lowers the gain at 10 MHz, where
+* four replica fingers, about 0.29 mA at tt; the wide pfet lowers the gain at 10 MHz, where
 * it is diode-connected through xrp2
 * Fingers of 5 um and over only: nfet fingers of 2 and 3 um land in bins
 * whose u0 goes negative at some corners (bulk driver bin note).
-xmn2  o2 gn2 n2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
-+ ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmn2  o2 gn2 n2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2  o2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
 
@@ -71,10 +71,10 @@ xcen  vss ens sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ---------------------------------------------------------------------------
 * Well coupling
 * ---------------------------------------------------------------------------
-* 245 fF into 15 fF of pad plus about 260 fF of well and switch junctions
+* 0.36 pF into 15 fF of pad plus about 0.4 pF of well and switch junctions
 * The pad sets the well swing: see the bulk driver note on the specification's
 * devices for the swing against its size.
-xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=10.87 l=10.87
+xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 xcpad vss pw sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
 
 * well DC from the source common mode, 24 kohm each

@@ -117,8 +117,8 @@ xrdr srep xrep vss sky130_fd_pr__res_high_po w=1.41 l=1.13
 * switch replica, gives vlob
 * Two thirds of the switches' crossing density: its lower VGS offsets most
 * of its own body effect, since its body is at vss and theirs is not.
-xmrs vlob vlob arep vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmrs vlob vlob arep vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4
++ ad=5.22 as=7.83 pd=37.16 ps=55.74
 
 * pair headroom and degeneration drop, about 2.6 kohm at 100 uA
 xrh  arep xrep vss sky130_fd_pr__res_high_po w=0.35 l=1.64

@@ -15,12 +15,12 @@
 .subckt wells pw_p pw_n vdd vss
 
 * p-well to deep n-well, the kit's model less its series resistance
-xdpw_p pw_p dnw_p pw2dn_jn area=130 perim=50
-xdpw_n pw_n dnw_n pw2dn_jn area=130 perim=50
+xdpw_p pw_p dnw_p pw2dn_jn area=195 perim=60
+xdpw_n pw_n dnw_n pw2dn_jn area=195 perim=60
 
 * deep n-well to substrate, the kit's diode
-xddn_p vss dnw_p sky130_fd_pr__model__parasitic__diode_ps2dn area=190 perim=58
-xddn_n vss dnw_n sky130_fd_pr__model__parasitic__diode_ps2dn area=190 perim=58
+xddn_p vss dnw_p sky130_fd_pr__model__parasitic__diode_ps2dn area=285 perim=70
+xddn_n vss dnw_n sky130_fd_pr__model__parasitic__diode_ps2dn area=285 perim=70
 
 * deep n-well through its ring to vdd
 rdnw_p dnw_p vdd 79.1

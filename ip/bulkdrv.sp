@@ -43,8 +43,8 @@ xcp2  o1 gp2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xrn2  nb gn2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 xrp2  o2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 
-* four replica fingers, about 0.29 mA at tt; the wide pfet lowers the gain at 10 MHz, where
-* it is diode-connected through xrp2
+* four replica fingers, about 0.29 mA at tt; the wide pfet lowers the
+* gain at 10 MHz, where it is diode-connected through xrp2
 * Fingers of 5 um and over only: nfet fingers of 2 and 3 um land in bins
 * whose u0 goes negative at some corners (bulk driver bin note).
 xmn2  o2 gn2 n2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4

@@ -8,7 +8,7 @@ ifbuf block bench: loads, IF filter and followers
 .include ../../ip/models/junctions.spice
 .include ../../ip/ifbuf.sp
 
-.param idc=0.5m
+.param idc=0.8m
 .param iif=20u
 .param fif=2meg
 .param ilo=100u
@@ -27,7 +27,7 @@ xmb   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 cbn   vbn 0 1p
 
-* quad drains as currents: 0.5 mA, 2 MHz and 2.44 GHz differential
+* quad drains as currents: 0.8 mA, 2 MHz and 2.44 GHz differential
 iq_p  out_p 0 dc {idc} ac 1
 + sin({idc} {iif} {fif} 0 0 0)
 iq_n  out_n 0 dc {idc} ac 1 180

@@ -17,6 +17,12 @@ threshold therefore falls while it conducts and rises while it is off.
 Overlap shrinks, and the gain rises at small LO swing. The bulk drive is
 enabled by bulk_en.
 
+The transconductor bleeds half of each side's current from vdd into the
+switch sources through pfet mirrors of iref, so the switches carry 0.8 mA
+a side against the pair's 1.6 mA. The switches' flicker, which sets most of
+the noise at the 2 MHz IF, falls with their current, while the pair, 34 ohm
+degenerated, keeps its gm and its linearity.
+
 The LO is AC-coupled to the switch gates. The gates rest at a bias vlob
 that one replica stack sets together with the transconductor's gate bias.
 The tail, the pair and the switches thus keep their saturation margins as
@@ -34,15 +40,16 @@ IF loads belong to the bench, not to the IP.
 
        RF port, 50 ohm differential        LO, 50 ohm a side
                   |                          |            |
-       L-section a side (bench)        2.1 pF MIMs   bulkdrv x2 <--- bulk_en
-                  |                          |            |   77 fF MIM to
+       L-section a side (bench)        3.9 pF MIMs   bulkdrv x2 <--- bulk_en
+                  |                          |            |   0.36 pF MIM to
    +--------------v--------------------------v------------v----+  each p-well
-   |  gm, 3.2 pF MIMs, pair 40/0.25 um, 1.0 mA tail            |
-   |      d_p/d_n ---> quad, 4 x 40/0.15 um, 2 deep n-wells    |<--- iref
-   |  replica stack, vg and vlob                        core   |---> pw_p/pw_n
+   |  gm, 3.2 pF MIMs, pair 80/0.25 um, 34 ohm, 3.2 mA tail    |
+   |  pfet bleeders, 0.8 mA a side into d_p/d_n                |
+   |      d_p/d_n ---> quad, 4 x 96/0.15 um, 2 deep n-wells    |<--- iref
+   |  replica stack, vg and vlob; drvbias, nb           core   |---> pw_p/pw_n
    +------------------------------+----------------------------+     to wells
                                   | out_p/out_n
-   ifbuf, 1.2 kohm loads, 20 MHz MIM filter, followers in deep n-well
+   ifbuf, 0.6 kohm loads, 42 MHz MIM filter, followers in deep n-well
                                   |
                                   +---> if_p/if_n (1 pF || 10 kohm a side, bench)
                                   |
@@ -64,26 +71,31 @@ The blocks are listed in this table, one hand-written file each.
      - Block
    * - ip/gm.sp
      - Transconductor. 3.2 pF input coupling a side, 25 kohm gate bias,
-       pair of 40/0.25 um on a 1.0 mA tail of ten reference units, and the
-       replica stack that gives the pair's gate bias vg and the switch-gate
-       bias vlob.
+       pair of 80/0.25 um with 34 ohm of degeneration a side on a 3.2 mA
+       tail of 32 reference units, pfet bleeders of 64/0.5 um carrying
+       0.8 mA a side into d_p and d_n, and the replica stack that gives the
+       pair's gate bias vg and the switch-gate bias vlob.
    * - ip/quad.sp
-     - Four switches of 40/0.15 um, one p-well for each LO phase. The LO
-       is coupled by 2.1 pF a side, and each gate rests at vlob through
+     - Four switches of 96/0.15 um, one p-well for each LO phase. The LO
+       is coupled by 3.9 pF a side, and each gate rests at vlob through
        34 kohm.
    * - ip/bulkdrv.sp
-     - Bulk driver of one p-well. Two AC-coupled self-biased inverters of
-       low-threshold devices,
-       the last parked high while en is low (en through a 12 ns filter),
-       77 fF into the well with a 22 fF MIM pad, and a 240 kohm well
-       pull-down.
+     - Bulk driver of one p-well. Two inverters whose nfet and pfet gates
+       are AC-coupled apart, each nfet biased from nb and each pfet from its
+       own output, the last parked high while en is low (en through a
+       43 ns filter), 0.36 pF into the well with a 15 fF MIM pad, and a
+       240 kohm well pull-down.
+   * - ip/drvbias.sp
+     - The drivers' bias. A Widlar mirror of iref, whose current rises with
+       temperature and at low resistance, into a replica of one driver
+       nfet finger, which gives nb.
    * - ip/core.sp
-     - gm, quad and both bulk drivers, the drawn cell.
+     - gm, quad, both bulk drivers and their bias, the drawn cell.
    * - ip/wells.sp
      - The p-well and deep n-well junctions of the drawn core with the deep
        n-well's tie to vdd, written by layout/core.py.
    * - ip/ifbuf.sp
-     - IF buffer. 1.2 kohm loads, a MIM filter for a 20 MHz pole, and
+     - IF buffer. 0.6 kohm loads, a MIM filter for a 42 MHz pole, and
        followers of 240/0.15 um, each in its own deep n-well with its body
        at its source.
    * - ip/envdet.sp
@@ -136,11 +148,11 @@ the subcircuit.
    * - lo_p, lo_n
      - input
      - sine, 600 mVpp differential EMF, static common mode 0.3 to 1.3 V
-     - LO input. Each pin is coupled by 2.1 pF to its pair of switch gates
+     - LO input. Each pin is coupled by 3.9 pF to its pair of switch gates
        and drives the bulk driver of its own p-well.
    * - if_p, if_n
      - output
-     - follower outputs, DC 0.305 to 0.957 V over the corners
+     - follower outputs, DC 0.369 to 1.011 V over the corners
      - IF output, for 1 pF in parallel with 10 kohm a side.
    * - iref
      - input
@@ -152,12 +164,12 @@ the subcircuit.
      - input
      - CMOS, 0 or vdd
      - Bulk drive on while high. While low the drivers are parked and the
-       wells sit at their DC. Each driver filters it over about 12 ns.
+       wells sit at their DC. Each driver filters it over about 43 ns.
    * - ith
      - input
-     - 1.5 uA into the pin, near 0.72 vdd
+     - 1.65 uA into the pin, near 0.72 vdd
      - Self-test threshold. The current flows through the 16.5 kohm
-       threshold resistor and lifts the replica 25 mV at tt.
+       threshold resistor and lifts the replica 27 mV at tt.
    * - cmp_clk
      - input
      - CMOS, 0 or vdd
@@ -327,7 +339,7 @@ fixture that every deck includes.
      -
    * - ith, into the pin
      -
-     - 1.5
+     - 1.65
      -
      - uA
      -
@@ -338,16 +350,16 @@ fixture that every deck includes.
      -
      -
    * - IF common mode, if_p DC
-     - 0.305
-     - 0.628
-     - 0.957
+     - 0.369
+     - 0.687
+     - 1.011
      - V
      - IF buffer block bench at ss_cold, tt and ff_hot, schematic (IF
        buffer and gm/ID tables, section 2)
 
 The LO's common mode must be present from power-up and move no faster than
 0.3 V/us. A step of it reaches the switch gates almost whole through the
-coupling and decays in about 0.1 us, so the LO is started and stopped by
+coupling and decays in about 0.13 us, so the LO is started and stopped by
 its amplitude alone.
 
 The RF port is driven in the benches as a 50 ohm differential source, two
@@ -363,13 +375,13 @@ part of the IP.
      - Value
      - Note
    * - Series inductor
-     - 2.9 nH
+     - 4.0 nH
      - from the source resistor toward the pin
    * - Its series resistance
-     - 4.45 ohm
+     - 6.13 ohm
      - a Q of 10 at 2.44 GHz
    * - Shunt capacitor, pin to ground
-     - 1.1 pF
+     - 0.75 pF
      -
 
 The control pins bulk_en, det_en and cmp_clk are driven in the benches

@@ -131,6 +131,7 @@ RESULTS_RUN := the signoff run of signoff/mixer.toml recorded in doc/runs/signof
 datasheet: venv
 	$(PYTHON) docgen/results_table.py build/signoff/mixer/spec/values.csv --run "$(RESULTS_RUN)"
 	$(PYTHON) docgen/plot_corners.py build/signoff/mixer/spec/values.csv --out doc/plots/nf_gain_corners.png
+	$(PYTHON) docgen/power_table.py build/signoff/mixer/spec/power/tt --run "$(RESULTS_RUN) (power bench at tt, core extracted)"
 
 # RF port return loss at tt, from .ac with the LO static at its common mode
 s11: layout venv

@@ -410,7 +410,18 @@ switches' flicker at the 2 MHz IF and the pair's channel noise dominate
 the output noise; four changes of the core were tried without meeting it
 together with IIP3.
 
-4.2 Curves
+4.2 Power
+---------
+
+The tail's 3.2 mA reaches the supply half through the bleeders and half
+through the switches and the IF loads; the bulk drivers and their bias are
+the other large branch. The power bench moves each device's supply pin onto
+a sensed branch in a copy of the netlist and checks that the branches add
+up to the supply's current within 0.5 %.
+
+.. include:: power.rst
+
+4.3 Curves
 ----------
 
 The gain against the LO level, with the bulk drive on and off, is shown in
@@ -454,7 +465,7 @@ at each corner are shown in this figure.
    (docgen/plot_corners.py) on the figures of the sign-off run of
    section 4.1, extracted core.
 
-4.3 Crossings
+4.4 Crossings
 -------------
 
 The crossings of process, passives, supply and temperature were run once

@@ -21,7 +21,7 @@ CLASSES = (
     ("source", "the 50 ohm source"),
     ("lsection", "the L-section's loss resistance"),
     ("gatebias", "the gate bias resistors and the input coupling"),
-    ("pair", "the pair"),
+    ("pair", "the pair and its degeneration"),
     ("tail", "the tail and the bias replicas"),
     ("bleeders", "pfets with a drain on d_p or d_n"),
     ("switch_flicker", "the switches' flicker"),
@@ -35,6 +35,7 @@ NAMES = tuple(name for name, _ in CLASSES)
 # nets of each role, as (block, net); block "" is the core's own net
 PAIR_GATES = (("", "g_p"), ("", "g_n"))
 PAIR_DRAINS = (("", "d_p"), ("", "d_n"))
+PAIR_SOURCES = (("xgm", "s_p"), ("xgm", "s_n"))
 SWITCH_GATES = (("xquad", "lg_p"), ("xquad", "lg_n"))
 OUTPUTS = (("mixer", "out_p"), ("mixer", "out_n"))
 BIAS_NETS = (("", "tail"), ("", "vg"), ("", "vlob"), ("bench", "iref"))
@@ -234,6 +235,9 @@ class Classifier:
             return "pair"
         if kind == "nfet" and gate & set(SWITCH_GATES) and ends & set(PAIR_DRAINS) and ends & set(OUTPUTS):
             return "switch"
+        # degeneration: its noise is differential, as the pair's
+        if kind == "res" and ends & set(PAIR_SOURCES):
+            return "pair"
         if kind == "pfet" and ends & set(PAIR_DRAINS):
             return "bleeders"
         if kind == "res" and ends & set(PAIR_DRAINS) and ends & {("bench", "vdd")}:

@@ -96,8 +96,8 @@ meas tran vifd_pp   pp  vifd from=0.8u to=1.3u
 meas tran vsupply   avg v(vdd) from=0.8u to=1.3u
 let vsink_min  = min(vifp_min, vifn_min)
 let current_ua = ivss/2*1e6
-* follower current is the supply current less the two 0.5 mA loads
-let power_mw   = (-ivdd - 1m)*vsupply*1e3
+* follower current is the supply current less the two loads' idc
+let power_mw   = (-ivdd - 2*@iq_p[dc])*vsupply*1e3
 let vif_pp_mv  = vifd_pp*1e3
 
 echo "vout_dc = $&vout_dc"

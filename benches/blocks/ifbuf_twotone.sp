@@ -4,11 +4,12 @@ ifbuf two-tone bench: sink headroom at the -30 dBm two-tone IF
 * ---------------------------------------------------------------------------
 * Quad drains as in the block bench, with two differential IF tones at 1.8
 * and 2.2 MHz. Each tone's differential IF amplitude is the mixer's gain
-* times 29.9 mV, the gate amplitude of one -30 dBm tone at the port. The
-* gain is g_db, the corner's gain with 1.2 kohm loads, scaled by the ratio
-* of the block's load to a bench copy of the 1.2 kohm resistor. The tone
-* currents come from an AC run of the block, then one transient corrects
-* them for compression.
+* times vgate, the gate amplitude of one -30 dBm tone at the port (20 mV of
+* differential EMF times the port-to-gate gain). The gain is g_db, the
+* corner's gain from the gates to the IF, scaled by the ratio of the
+* block's load to a bench copy of it, so that a load drawn at another size
+* carries its own gain. The tone currents come from an AC run of the
+* block, then one transient corrects them for compression.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -16,10 +17,11 @@ ifbuf two-tone bench: sink headroom at the -30 dBm two-tone IF
 .include ../../ip/ifbuf.sp
 
 * conditions
-* g_db at ss_cold; 9.4 at tt, 6.4 at ff_hot, set with --at g_db=
-.param idc=0.5m
-.param g_db=11.5
-.param vgate=29.9m
+* ss_cold, schematic: gain_lo600 9.60 dB (gain bench), port-to-gate
+* gain 6.45 dB (model bench); other corners set with --at
+.param idc=0.8m
+.param g_db=9.6
+.param vgate=42.0m
 .param ilo=100u
 .param flo=2.44g
 * tones; the p side peaks with both tones in phase at tpk, the n side at
@@ -38,7 +40,7 @@ xmb   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 cbn   vbn 0 1p
 
-* quad drains: 0.5 mA and unit AC, 2.44 GHz differential
+* quad drains: the switches' 0.8 mA and unit AC, 2.44 GHz differential
 iq_p  out_p 0 dc {idc} ac 1
 iq_n  out_n 0 dc {idc} ac 1 180
 ilo_p out_p 0 dc 0 sin(0 {ilo} {flo} 0 0 0)
@@ -64,8 +66,8 @@ cl_p  if_p 0 1p
 rl_n  if_n 0 10k
 cl_n  if_n 0 1p
 
-* 1.2 kohm load copy, for the gain scaling
-xrref vdd rref 0 sky130_fd_pr__res_high_po w=2.85 l=9.3
+* load copy, for the gain scaling
+xrref vdd rref 0 sky130_fd_pr__res_high_po w=2.85 l=4.65
 irref rref 0 {idc}
 
 * parameters as node voltages, for the control section
@@ -79,7 +81,7 @@ set num_threads=1
 save v(vdd) v(out_p) v(out_n) v(if_p) v(if_n) v(rref)
 + v(p_gdb) v(p_vg) v(p_f1) v(p_f2)
 
-* load against its 1.2 kohm copy, gain and tone amplitude
+* load against its copy, gain and tone amplitude
 op
 let r_load_ohm = (v(vdd) - v(out_p))/@iq_p[dc]
 let r_ref_ohm  = (v(vdd) - v(rref))/@irref[dc]

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # core.py    Hand-drawn layout of the mixer core
 # ---------------------------------------------------------------------------
-"""Draws cell core of ip/core.sp (gm, the quad and both bulk drivers) on the
-SKY130 kit's layers, writes the GDS, a small plot, and ip/wells.sp with the
-junctions of the two drawn deep n-wells.
+"""Draws cell core of ip/core.sp (gm, the quad, both bulk drivers and their
+bias) on the SKY130 kit's layers, writes the GDS, a small plot, and
+ip/wells.sp with the junctions of the two drawn deep n-wells.
 
     build/venv/bin/python layout/core.py     (GDS, plot, ip/wells.sp)
     make layout                              (the same, wells to build/layout)
@@ -21,18 +21,23 @@ import gdstk
 # ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
-# As in ip/gm.sp, ip/quad.sp and ip/bulkdrv.sp. MOS: total W, L, fingers in
-# um; resistors: res_high_po 0.35 um wide, L in um; MIMs: square side in um.
-# xrpd: L of each series segment, and their count.
-GM = dict(xmref=(20, 1, 2), xmt=(20, 1, 2), xmpm=(20, 1, 2), pair=(40, 0.25, 8),
-          xmpd=(160, 1, 16), xmrg=(8, 0.25, 2), xmrs=(24, 0.15, 4), xmrb=(6.4, 1, 1),
-          xrg=28, xrh=1.5, xcin=40, xcvbn=20, xcvg=20, xcvl=20)
-QUAD = dict(switch=(40, 0.15, 8), xcl=32, xrl=30)
-# low-threshold devices of the bulk drivers' inverters
-LOW_VT = ("xmn1", "xmp1", "xmn2", "xmp2")
-BULKDRV = dict(xmn1=(10, 0.15, 2), xmp1=(14, 0.35, 2), xmn2=(12, 0.15, 2), xmp2=(17, 0.35, 3),
-               xmne=(24, 0.15, 4), xmpk=(2, 0.15, 1), xrf1=1.7, xrf2=1.39, xren=52.71, xrw=23.35,
-               xrpd=(64.25, 4), xcin=6.56, xcc=5.33, xcen=9.85, xcout=6.05, xcpad=3.16)
+# As in ip/gm.sp, ip/quad.sp, ip/bulkdrv.sp and ip/drvbias.sp. MOS: total W,
+# L, fingers in um; res_high_po: W, L in um; MIMs: square side in um. A
+# pair (size, count) is that many like devices: the tail units, one side's
+# degeneration resistors, xrpd's series segments.
+GM = dict(xmref=(20, 1, 2), xmt=((20, 1, 2), 32), xmpm=(20, 1, 2), xmbm=(20, 1, 2),
+          pair=(80, 0.25, 16), xrd=((5.73, 0.5), 3), xmb=(64, 0.5, 4), xmbd=(8, 0.5, 1),
+          xmpd=(160, 1, 16), xmrg=(5, 0.25, 1), xrdr=(1.41, 1.13), xmrs=(36, 0.15, 4),
+          xrh=(0.35, 1.64), xmrb=(5.3, 1, 1), xrg=(0.35, 28),
+          xcin=40, xcvbn=20, xcvg=20, xcvl=20, xcvbl=20)
+QUAD = dict(switch=(96, 0.15, 12), xcl=44, xrl=(0.35, 30))
+BULKDRV = dict(xmn1=(15, 0.15, 3), xmp1=(25, 0.15, 5), xmn2=(20, 0.15, 4), xmp2=(40, 0.15, 8),
+               xmne=(40, 0.15, 8), xmpk=(2, 0.15, 1),
+               xrn1=(0.35, 0.5), xrp1=(0.35, 1.37), xrn2=(0.35, 0.5), xrp2=(0.35, 1.1),
+               xren=(0.35, 52.71), xrw=(0.35, 23.35), xrpd=((0.35, 64.25), 4),
+               xcn1=6.32, xcp1=3.96, xcn2=4.2, xcp2=3.2, xcen=20, xcout=13.3, xcpad=2.57)
+DRVBIAS = dict(xmw=(40, 1, 4), xrw=(0.35, 12), xpd=(40, 1, 8), xpm=(240, 1, 48),
+               xmr=(5, 0.15, 1), xcnb=15)
 
 # ---------------------------------------------------------------------------
 # Kit layers and rules
@@ -40,7 +45,7 @@ BULKDRV = dict(xmn1=(10, 0.15, 2), xmp1=(14, 0.35, 2), xmn2=(12, 0.15, 2), xmp2=
 LAYER = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20),
              licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44),
              m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20),
-             nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44), npc=(95, 20), rpm=(86, 20), polyres=(66, 13),
+             nsdm=(93, 44), psdm=(94, 20), npc=(95, 20), rpm=(86, 20), polyres=(66, 13),
              capm=(89, 44))
 TEXT = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
 LEVELS = ["li", "m1", "m2", "m3", "m4"]
@@ -48,7 +53,9 @@ CUT = {"m1": ("mcon", 170), "m2": ("via1", 150), "m3": ("via2", 200), "m4": ("vi
 PAD = {"li": 330, "m1": 320, "m2": 370, "m3": 490, "m4": 490}
 SD = 290          # source/drain stripe between gates
 GAP = 350         # diffusion to gate strap
-HEAD = 2160       # res_high_po contact head
+HEAD = 2080       # res_high_po head beyond the body, as the kit draws it
+HC = 1000         # body edge to the centre line of a head's contacts
+SLOT = 710        # pitch of a wide resistor's contact slots
 RS_DNW = 2200     # ohm/sq, deep n-well, the kit's Magic technology
 RS_NW = 950       # ohm/sq, n-well
 
@@ -64,25 +71,30 @@ def fingers(size):
     return nm(w / nf), nm(l), nf
 
 
+def row_width(n, l):
+    """Diffusion width of n gates of length l."""
+    return n * (l + SD) + SD
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
 
 class Drawing:
-    """Shapes in one flat cell, drawn in a local frame (origin, x mirror)."""
+    """Shapes in one flat cell, drawn in a local frame (origin, x and y mirror)."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.frame = (0, 0, 1)
-        self.areas = {}
+        self.frame = (0, 0, 1, 1)
+        self.bus_vias = {}
 
-    def at(self, x, y, sx=1):
-        self.frame = (x, y, sx)
+    def at(self, x, y, sx=1, sy=1):
+        self.frame = (x, y, sx, sy)
 
     def box(self, layer, x0, y0, x1, y1):
-        ox, oy, sx = self.frame
+        ox, oy, sx, sy = self.frame
         xs = sorted((ox + sx * x0, ox + sx * x1))
-        ys = sorted((oy + y0, oy + y1))
+        ys = sorted((oy + sy * y0, oy + sy * y1))
         assert all(v % 5 == 0 for v in xs + ys), (layer, x0, y0, x1, y1)
         number, kind = LAYER[layer]
         self.cell.add(gdstk.rectangle((xs[0] / 1000, ys[0] / 1000), (xs[1] / 1000, ys[1] / 1000),
@@ -93,9 +105,9 @@ class Drawing:
         self.box(layer, x - w // 2, y - h // 2, x - w // 2 + w, y - h // 2 + h)
 
     def label(self, layer, text, x, y):
-        ox, oy, sx = self.frame
+        ox, oy, sx, sy = self.frame
         number, kind = TEXT[layer]
-        self.cell.add(gdstk.Label(text, ((ox + sx * x) / 1000, (oy + y) / 1000), layer=number, texttype=kind))
+        self.cell.add(gdstk.Label(text, ((ox + sx * x) / 1000, (oy + sy * y) / 1000), layer=number, texttype=kind))
 
     def wire(self, layer, x0, y0, x1, y1, width):
         """Straight wire between two centre points."""
@@ -106,6 +118,11 @@ class Drawing:
             assert x0 == x1, "wires run straight"
             self.box(layer, x0 - half, min(y0, y1) - half, x0 - half + width, max(y0, y1) + half)
 
+    def path(self, layer, points, width):
+        """Wires through a list of corner points."""
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.wire(layer, x0, y0, x1, y1, width)
+
     def stack(self, x, y, low, high):
         """Cuts and landing pads from metal low up to metal high."""
         levels = LEVELS[LEVELS.index(low):LEVELS.index(high) + 1]
@@ -115,19 +132,40 @@ class Drawing:
             cut, size = CUT[level]
             self.centred(cut, x, y, size)
 
+    def bus_via(self, x, y):
+        """via1 from an m1 column onto an m2 bus, drawn by flush()."""
+        ox, oy, sx, sy = self.frame
+        self.bus_vias.setdefault(oy + sy * y, []).append(ox + sx * x)
+
+    def flush(self):
+        """Bus vias; columns from above and below that land within 0.42 um
+        of each other on one bus share one via under an m1 patch."""
+        self.at(0, 0)
+        for y, xs in self.bus_vias.items():
+            xs = sorted(set(xs))
+            groups = [[xs[0]]]
+            for x in xs[1:]:
+                if x - groups[-1][-1] < 420:
+                    groups[-1].append(x)
+                else:
+                    groups.append([x])
+            for group in groups:
+                if len(group) > 1:
+                    self.box("m1", group[0] - 130, y - 160, group[-1] + 130, y + 160)
+                self.centred("via1", (group[0] + group[-1]) // 10 * 5, y, 150)
+        self.bus_vias = {}
+
     # -----------------------------------------------------------------------
     # Devices
     # -----------------------------------------------------------------------
 
-    def mos(self, x0, y0, wf, l, n, kind, columns=None, gates=None, low_vt=False):
+    def mos(self, x0, y0, wf, l, n, kind, columns=None, gates=None):
         """Row of n gates from x0, y0. columns: {index: (bottom, top)} of m1
         stripes; gates: {index: (bottom, top)} of poly. Returns the column
         centres and the gate left edges."""
         pitch = l + SD
         x1 = x0 + n * pitch + SD
         self.box("diff", x0, y0, x1, y0 + wf)
-        if low_vt:
-            self.box("lvtn", x0 - 180, y0 - 180, x1 + 180, y0 + wf + 180)
         self.box("nsdm" if kind == "n" else "psdm", x0 - 125, y0 - 125, x1 + 125, y0 + wf + 125)
         count = (wf - 290) // 360 + 1
         span = 170 + (count - 1) * 360
@@ -193,27 +231,37 @@ class Drawing:
             if m1:
                 self.box("m1", a0 + 20, across - 145, a1 - 20, across + 145)
 
-    def res(self, xc, y0, l, horizontal=False):
-        """res_high_po, 0.35 wide, body from y0 to y0 + l along its axis at xc.
+    def res(self, xc, y0, size, horizontal=False):
+        """res_high_po of size (W, L), body from y0 to y0 + L along its axis
+        at xc; a wide one has a row of contact slots across each head. As in
+        the kit's cells, the slots start at the body's edge, so the body
+        (polyres) spans contact to contact.
         Returns the centres of its heads along the axis (low end, high end)."""
+        w, l = nm(size[0]), nm(size[1])
+        half = w // 2
+        rim = max(200, (1270 - w) // 2)     # rpm.1a: 1.27 um wide at least
+
         def box(layer, a0, b0, a1, b1):   # across, along
             if horizontal:
                 self.box(layer, b0, a0, b1, a1)
             else:
                 self.box(layer, a0, b0, a1, b1)
-        box("poly", xc - 175, y0 - HEAD, xc + 175, y0 + l + HEAD)
-        box("polyres", xc - 175, y0, xc + 175, y0 + l)
-        box("psdm", xc - 375, y0 - HEAD - 200, xc + 375, y0 + l + HEAD + 200)
-        box("npc", xc - 275, y0 - HEAD - 100, xc + 275, y0 + l + HEAD + 100)
-        box("rpm", xc - 635, y0 - HEAD - 200, xc + 635, y0 + l + HEAD + 200)
+        box("poly", xc - half, y0 - HEAD, xc + half, y0 + l + HEAD)
+        box("polyres", xc - half, y0, xc + half, y0 + l)
+        box("psdm", xc - half - 200, y0 - HEAD - 200, xc + half + 200, y0 + l + HEAD + 200)
+        box("npc", xc - half - 100, y0 - HEAD - 100, xc + half + 100, y0 + l + HEAD + 100)
+        box("rpm", xc - half - rim, y0 - HEAD - 200, xc + half + rim, y0 + l + HEAD + 200)
+        count = max(1, (w + 10) // SLOT)
+        slots = [xc + (2 * k - count + 1) * SLOT // 2 for k in range(count)]
         ends = []
-        for lo in (y0 - HEAD + 80, y0 + l + 80):
-            box("licon", xc - 95, lo, xc + 95, lo + 2000)
-            box("li", xc - 175, lo - 80, xc + 175, lo + 2080)
-            for k in range(5):
-                box("mcon", xc - 85, lo + 110 + k * 400, xc + 85, lo + 280 + k * 400)
-            box("m1", xc - 145, lo + 50, xc + 145, lo + 1950)
-            ends.append(lo + 1000)
+        for lo in (y0 - HEAD + 80, y0 + l):
+            for xs in slots:
+                box("licon", xs - 95, lo, xs + 95, lo + 2000)
+                for k in range(5):
+                    box("mcon", xs - 85, lo + 110 + k * 400, xs + 85, lo + 280 + k * 400)
+            box("li", xc - half, lo - 80, xc + half, lo + 2080)
+            box("m1", slots[0] - 145, lo + 50, slots[-1] + 145, lo + 1950)
+            ends.append(lo + HC)
         return ends
 
     def mim(self, x0, y0, w, l, sides="s"):
@@ -252,17 +300,16 @@ class Drawing:
 # Floorplan
 # ---------------------------------------------------------------------------
 # The quad's two deep n-wells sit either side of x = 0 with the LO MIMs
-# above them and the bulk drivers beyond those; gm runs down the axis, its
-# RF MIMs either side and the decoupling MIMs at the foot.
-XG = 3200                   # half the gap between the deep n-wells (dnwell.3: 6.3 um)
-D_P, D_N = -1000, -1600     # m2 buses of the switch sources
-X_BD = 41000                # inner edge of each bulk driver
-X_VDD, X_IREF, X_VSS = 19000, 20000, 21000    # m4 spines beside gm
-X_G = 18800                 # m3 of each pair gate down to its RF MIM
-X_RG = 22800                # gate bias resistors
-X_CIN = 25000               # inner edge of the RF MIMs
-Y_VDD, Y_VSS = 6980, 1500   # m2 from the spines to the quad rings and drivers
-Y_LO, Y_EN = 25000, 46400   # m4 of each LO into its driver; bulk_en and xren
+# above them, the driver bias above those, and a bulk driver beyond each
+# LO MIM; gm runs down the axis with its RF MIMs either side and the
+# decoupling MIMs at the foot.
+XG = 3200                   # half the gap between the deep n-wells (dnwell.2: 6.3 um)
+D_N, D_P = -1000, -1600     # m2 buses of the switch sources; d_n above, so no d_n column crosses a d_p one
+Y_LGC = 14100               # m3 from each xrl to its switch gates; capm.11 keeps it 1.34 um off the LO MIM
+X_SS, X_SD = 2600, 3800     # m4 supply spines up the axis, vss and vdd
+Y_SJ, Y_DJ = -2000, -300    # m4 jogs from them to the spines beside gm
+X_LO = 6000                 # inner edge of each LO MIM
+Y_LO = 16750                # the LO strip under each LO MIM, which starts 0.25 um above it
 
 
 def ring(d, wd, hd):
@@ -283,7 +330,7 @@ def quad(d, sx):
     taps; local x runs outward from the well's inner edge. Returns the well's
     size and where its gate and p-well wires leave."""
     wf, l, n = fingers(QUAD["switch"])
-    row = n * (l + SD) + SD
+    row = row_width(n, l)
     t1 = 1500
     a = t1 + 410 + 600
     t2 = a + row + 600
@@ -306,7 +353,10 @@ def quad(d, sx):
         columns = {i: (source - 160, y0) if i % 2 == 0 else (y0 + wf, drain + 160) for i in range(n + 1)}
         xs, gs = d.mos(x0, y0, wf, l, n, "n", columns, {i: (y0 - 130, ys + 330) for i in range(n)})
         for i, xc in enumerate(xs):
-            d.centred("via1", xc, source if i % 2 == 0 else drain, 150)
+            if i % 2 == 0:
+                d.bus_via(xc, source)
+            else:
+                d.centred("via1", xc, drain, 150)
         sources += xs[::2]
     yc = d.strap(a + SD, b + row - SD, ys, sources, sources)
     d.wire("m2", sources[0], yc, sources[-1], yc, 370)
@@ -320,162 +370,308 @@ def quad(d, sx):
     for t in (t1, t2, t3):
         d.centred("via1", t + 205, yw, 150)
     d.label("m1", "pw_p" if sx < 0 else "pw_n", t3 + 205, yw + 1000)
-    # ring to vdd from its outer side
-    d.centred("via1", wd - 350, Y_VDD, 150)
-    d.centred("m2", wd - 350, Y_VDD, 370)
+    # ring to vdd from the spine beside the axis
+    d.at(0, 0, sx)
+    d.stack(X_SD, 3000, "m1", "m4")
     d.at(0, 0)
     return wd, hd, (sx * (XG + gate[0]), gate[1]), yw
 
 
 def lo_caps(d, hd, gates):
     """LO coupling MIMs above the wells, bottom plate on the LO pin, and the
-    vlob resistors between them. Returns the vlob point and the LO strips."""
+    vlob resistors between them, whose lg heads reach the switch gates under
+    the MIMs. Returns the vlob point, the LO strips and the MIMs' top."""
     side = nm(QUAD["xcl"])
-    l = nm(QUAD["xrl"])
-    y0 = hd + 3820
-    yr = y0 + 700
+    y0 = Y_LO + 250
+    # bottom plates 1.2 um over xcout's (capm.2b), lg's m3 1.34 um under the MIM (capm.11)
+    assert y0 - 500 >= Y_CO + nm(BULKDRV["xcout"]) + 500 + 1200 and y0 >= Y_LGC + 150 + 1340
+    assert X_LO + side + 500 + 1200 <= X_BD - 500, "the driver's plates clear the LO MIM's"
     strips = []
     for sx, gate in ((-1, gates[0]), (1, gates[1])):
         d.at(0, 0, sx)
-        d.mim(6000, y0, side, side, "s")
-        d.label("m2", "lo_p" if sx < 0 else "lo_n", 6000 + side // 2, y0 - 250)
+        d.mim(X_LO, y0, side, side, "s")
+        d.label("m2", "lo_p" if sx < 0 else "lo_n", X_LO + side // 2, y0 - 250)
         gx = sx * gate[0]
         d.wire("m4", gx, gate[1], gx, y0 + 400, 500)
-        low, high = d.res(1500, yr, l)
-        d.stack(1500, high, "m1", "m4")
-        d.wire("m4", 1500, high, 6400, high, 500)
-        d.centred("via1", 1500, low, 150)
-        d.centred("m2", 1500, low, 370)
-        strips.append((6000 + side + 435, y0 - 250))
+        low, high = d.res(1500, Y_LGC + HC, QUAD["xrl"])
+        assert low == Y_LGC
+        d.stack(1500, low, "m1", "m3")
+        d.wire("m3", 1500, low, gx, low, 300)
+        d.stack(gx, low, "m3", "m4")
+        d.centred("via1", 1500, high, 150)
+        strips.append((X_LO + side + 435, y0 - 250))
     d.at(0, 0)
-    d.wire("m2", -1500, low, 1500, low, 370)
-    d.stack(0, low, "m2", "m3")
-    return (0, low), strips, y0
+    d.wire("m2", -1500, high, 1500, high, 370)
+    d.stack(0, high, "m2", "m3")
+    return (0, high), strips, y0 + side
+
+
+# ---------------------------------------------------------------------------
+# Transconductor
+# ---------------------------------------------------------------------------
+# gm down the axis, from the switch-source buses to the foot
+Y_PAIR = D_P - 1185         # top of the pair
+Y_BLEED = -4700             # top of the bleeders: their n-well 4.5 um off the deep n-wells (nwell.7)
+S_P, S_N = -9000, -9600     # m2 buses of the pair's sources
+Y_RD = -10600               # top of the degeneration resistors
+Y_TAIL = -31000             # m2 of the tail over the first tail row
+X_VSS, X_VDD = 12650, 17000     # m4 spines beside gm
+X_RG = 20500                # gate bias resistors
+X_CIN = 23000               # inner edge of the RF MIMs
+Y_CIN = -9000               # top of the RF MIMs
+X_BL = 1200                 # m3 of vbl down to the tail row and its MIM
+X_IREF = -2580              # m4 of iref down the tail rows to its MIM
+GI = 430                    # gap between the pair's diffusion islands
 
 
 def pair(d):
-    """Input pair, fingers in drain-sharing twos as ABBA ABBA about x = 0, a
-    dummy at each end tied to the tail, g_p strapped above and g_n below.
-    Returns the row's bottom and the tail bus."""
+    """Input pair in islands of four fingers, sources out and drains
+    between, as ABAB BABA about x = 0 (A xm1, B xm2), each side's source on
+    its own bus, a dummy at each end tied to s_p; g_p strapped above and g_n
+    below. Returns the two gate lines' ends and the row's ends."""
     wf, l, nf = fingers(GM["pair"])
-    assert nf == 8, "the pair's pattern is drawn for eight fingers a side"
-    n = 2 * nf + 2
+    per = 4
+    assert nf % (2 * per) == 0, "the pair is drawn in islands of four fingers"
+    half = nf // per
+    letters = ["ab"[k % 2] for k in range(half)]
+    letters += letters[::-1]
     pitch = l + SD
-    x0 = -(n * pitch + SD) // 2
-    top = D_N - 670 - 515
-    y0 = top - wf
-    tail = y0 - 1300
+    widths = [row_width(per + (k in (0, 2 * half - 1)), l) for k in range(2 * half)]
+    x = -(sum(widths) + GI * (2 * half - 1)) // 2
+    x0 = x
+    y0 = Y_PAIR - wf
     ys_top, ys_bot = y0 + wf + GAP, y0 - GAP - 330
-    a_groups = (0, 3, 4, 7)
-
-    def is_a(finger):
-        return (finger - 1) // 2 in a_groups
-
-    columns, gates = {}, {}
-    for c in range(n + 1):
-        if c in (0, n):
-            columns[c] = (tail - 160, ys_top + 165)
-        elif c % 2:
-            columns[c] = (tail - 160, y0)
+    source = dict(a=S_P, b=S_N)
+    drain = dict(a=D_P, b=D_N)
+    top_picks, bottom_picks, a_gates, b_gates = [], [], [], []
+    for k, (letter, width) in enumerate(zip(letters, widths)):
+        lead, trail = k == 0, k == 2 * half - 1
+        nets = (["s"] if lead else []) + list("sdsds") + (["s"] if trail else [])
+        n = len(nets) - 1
+        dummies = ({0} if lead else set()) | ({n - 1} if trail else set())
+        columns, gates = {}, {}
+        for c, net in enumerate(nets):
+            columns[c] = (source[letter] - 160, y0) if net == "s" else (y0 + wf, drain[letter] + 160)
+        for i in range(n):
+            if i in dummies or letter == "b":
+                gates[i] = (ys_bot, y0 + wf + 130)
+            else:
+                gates[i] = (y0 - 130, ys_top + 330)
+        xs, gs = d.mos(x, y0, wf, l, n, "n", columns, gates)
+        for c, net in enumerate(nets):
+            if net == "s":
+                d.bus_via(xs[c], source[letter])
+            else:
+                d.bus_via(xs[c], drain[letter])
+        for i in dummies:
+            d.poly_contact(gs[i] + l // 2, ys_bot + 165)
+            d.wire("m1", xs[i], ys_bot + 165, xs[i + 1], ys_bot + 165, 320)
+        real = [g for i, g in enumerate(gs) if i not in dummies]
+        if letter == "a":
+            a_gates += real
+            top_picks += [xs[c] for c, net in enumerate(nets) if net == "s" and not (c == 0 and lead)
+                          and not (c == n and trail)]
         else:
-            columns[c] = (y0 + wf, (D_P if (c - 2) // 2 in a_groups else D_N) + 160)
-    for i in range(n):
-        if i in (0, n - 1) or is_a(i):
-            gates[i] = (y0 - 130, ys_top + 330)
-        else:
-            gates[i] = (ys_bot, y0 + wf + 130)
-    xs, gs = d.mos(x0, y0, wf, l, n, "n", columns, gates)
-    for c, xc in enumerate(xs):
-        d.centred("via1", xc, tail if c % 2 or c in (0, n) else columns[c][1] - 160, 150)
-    for i in (0, n - 1):
-        d.poly_contact(gs[i] + l // 2, ys_top + 165)
-    # g_p above, out to the left
-    picks = [xs[c] for c in range(3, n - 2, 2)]
-    yt = d.strap(gs[1], gs[n - 2] + l, ys_top, picks, picks)
-    d.wire("m2", -X_G, yt, picks[-1], yt, 370)
-    # g_n below, out to the right
-    picks_n = [xs[c] for c in range(4, n - 3, 2)]
-    yb = d.strap(gs[3], gs[n - 4] + l, ys_bot, picks_n, picks_n)
-    d.wire("m2", picks_n[0], yb, X_G, yb, 370)
-    for xc in picks:
-        d.centred("via1", xc, yt, 150)
-    for xc in picks_n:
-        d.centred("via1", xc, yb, 150)
-    d.label("m2", "g_p", -X_G + 400, yt)
-    d.label("m2", "g_n", X_G - 400, yb)
-    # substrate taps at both ends, for latch-up
-    x1 = x0 + n * pitch + SD
-    d.tap(x0 - 1010, y0, x0 - 600, y0 + wf, "p")
-    d.tap(x1 + 600, y0, x1 + 1010, y0 + wf, "p")
-    return y0, tail, yt, yb
-
-
-def tail_row(d, tail):
-    """Reference, pmos-branch feed and ten tail units, interdigitated as
-    TTTTT R P TTTTT, dummies at the ends tied to vss. Returns the row's
-    buses."""
-    units = ["t"] * 5 + ["r", "p"] + ["t"] * 5
-    wf, l, nf = fingers(GM["xmt"])
-    assert nf == 2 and fingers(GM["xmref"]) == (wf, l, 2) and fingers(GM["xmpm"]) == (wf, l, 2)
-    n = 2 * len(units) + 2
-    pitch = l + SD
-    x0 = -(n * pitch + SD) // 2
-    x1 = x0 + n * pitch + SD
-    vbp, iref = tail - 600, tail - 1200
-    y0 = iref - 165 - GAP - wf
-    vss = y0 - 1300
-    bus = {"t": tail, "r": iref, "p": vbp}
-    columns, gates = {}, {}
-    for c in range(n + 1):
-        if c % 2 or c in (0, n):
-            columns[c] = (vss, y0)
-        else:
-            columns[c] = (y0 + wf, bus[units[(c - 2) // 2]] + 160)
-    for i in range(n):
-        gates[i] = (y0 - GAP - 330, y0 + wf + 130) if i in (0, n - 1) else (y0 - 130, y0 + wf + GAP + 330)
-    xs, gs = d.mos(x0, y0, wf, l, n, "n", columns, gates)
-    for c in range(2, n, 2):
-        d.centred("via1", xs[c], bus[units[(c - 2) // 2]], 150)
-    picks = [xs[c] for c in range(1, n, 2)]
-    yc = d.strap(gs[1], gs[n - 2] + l, y0 + wf + GAP, picks, picks)
-    for xc in picks:
-        d.centred("via1", xc, yc, 150)
-    d.wire("m2", -X_IREF, iref, picks[-1], iref, 370)
-    d.wire("m2", x0 - 200, tail, x1 + 200, tail, 370)
-    d.wire("m2", xs[14], vbp, x1 + 1000, vbp, 370)
-    for i, c in ((0, 0), (n - 1, n)):
-        xc = gs[i] + l // 2
-        d.poly_contact(xc, y0 - GAP - 165)
-        d.wire("m1", xs[c], y0 - GAP - 165, xc, y0 - GAP - 165, 320)
-    d.tap(x0 - 500, vss - 205, x1 + 500, vss + 205, "p")
-    d.wire("m1", -X_VSS, vss, X_VSS, vss, 290)
+            b_gates += real
+            bottom_picks += [xs[c] for c, net in enumerate(nets) if net == "d"]
+        x += width + GI
+    x1 = x - GI
+    d.box("nsdm", x0 - 125, y0 - 125, x1 + 125, y0 + wf + 125)
+    for y in (S_P, S_N):
+        d.wire("m2", x0, y, x1, y, 370)
+    yt = d.strap(min(a_gates), max(a_gates) + l, ys_top, top_picks, top_picks)
+    yb = d.strap(min(b_gates), max(b_gates) + l, ys_bot, bottom_picks, bottom_picks)
+    for picks, yc in ((top_picks, yt), (bottom_picks, yb)):
+        d.wire("m2", picks[0], yc, picks[-1], yc, 370)
+        for xc in picks:
+            d.centred("via1", xc, yc, 150)
+    d.label("m2", "g_p", top_picks[0], yt)
+    d.label("m2", "g_n", bottom_picks[-1], yb)
+    # substrate taps at both ends, for latch-up, under the vss spines
+    assert x1 + 600 <= X_VSS - 205 and x0 - 600 >= 205 - X_VSS, (x0, x1)
     for sx in (-1, 1):
-        d.stack(sx * X_VSS, vss, "m1", "m4")
-    d.label("m2", "iref", -X_IREF + 600, iref)
-    d.label("m2", "tail", x1, tail)
-    d.label("m1", "vss", 0, vss)
-    return x0, x1, y0, vss
+        d.tap(sx * X_VSS - 205, y0, sx * X_VSS + 205, y0 + wf, "p")
+        d.stack(sx * X_VSS, y0 + wf // 2, "m1", "m4")
+    return (top_picks[0], yt), (bottom_picks[-1], yb), (x0, x1)
 
 
-def pmos_rows(d, top):
-    """The three pmos mirror devices in two rows of ABCCBA ABCCBA about a
-    shared n-tap, A xmpd (vbp), B xmps (vg), C xmpl (vlob); row A drains
-    up, row B drains down. top is the highest bus allowed. Returns the
-    rows' extent and buses."""
-    units = list("abccba" * 2)
-    wf, l, nf = fingers(GM["xmpd"])
-    assert nf == 16
+def bleeders(d):
+    """The bleeders beside the pair, one half each side: in each half, from
+    the axis out, a dummy, two fingers of xmb_n, two of xmb_p and a dummy,
+    so the two devices are common-centroid about the axis like the pair;
+    drains up to the switch-source buses, vbl strapped below, vdd down to
+    the n-tap, which turns up the outer side (LU.3: 16 um fingers). Returns
+    the n-well's x extent, the vbl line and the right half's drains."""
+    wf, l, nf = fingers(GM["xmb"])
+    assert nf == 4, "each half holds two fingers of each bleeder"
+    nets = ["vdd", "vdd", "d_n", "vdd", "d_p", "vdd", "vdd"]
+    n = len(nets) - 1
+    x0 = X_VSS + 205 + 245 + 400    # drains 0.43 um off the outer switches' columns
+    y0 = Y_BLEED - wf
+    ys = y0 - GAP - 330
+    y_vbl, y_tap = ys + 165, ys - 950
+    picks = []
+    for sx in (-1, 1):
+        d.at(0, 0, sx)
+        columns = {c: (y_tap, y0) if net == "vdd" else (y0 + wf, (D_P if net == "d_p" else D_N) + 160)
+                   for c, net in enumerate(nets)}
+        gates = {i: (ys, y0 + wf + 130) for i in range(n)}
+        xs, gs = d.mos(x0, y0, wf, l, n, "p", columns, gates)
+        for c, net in enumerate(nets):
+            if net != "vdd":
+                d.bus_via(xs[c], D_P if net == "d_p" else D_N)
+        for i in (0, n - 1):
+            d.poly_contact(gs[i] + l // 2, y_vbl)
+            d.wire("m1", xs[i], y_vbl, xs[i + 1], y_vbl, 320)
+        drains = [xs[c] for c, net in enumerate(nets) if net.startswith("d")]
+        d.strap(gs[1], gs[n - 2] + l, ys, drains, drains)
+        for xc in drains:
+            d.centred("via1", xc, y_vbl, 150)
+        x1 = xs[-1] + 145
+        xt = x1 + 270
+        d.tap(x0, y_tap - 205, xt + 410, y_tap + 205, "n")
+        d.tap(xt, y_tap + 505, xt + 410, Y_BLEED, "n")
+        d.box("m1", xt + 60, y_tap, xt + 350, y_tap + 1200)
+        d.box("nsdm", xt - 125, y_tap, xt + 535, y_tap + 630)
+        d.box("nwell", x0 - 180, y_tap - 205 - 180, xt + 410 + 180, Y_BLEED + 180)
+        d.stack(X_VDD, y_tap, "m1", "m4")
+        d.box("m1", X_VDD - 160, y_tap - 160, xs[5] + 130, y_tap + 160)
+        picks.append(sx * drains[-1])
+    d.at(0, 0)
+    d.wire("m2", picks[0], y_vbl, picks[1], y_vbl, 370)
+    return (x0 - 180, xt + 410 + 180), y_vbl, y_tap, drains
+
+
+def degeneration(d):
+    """Each side's three degeneration resistors stacked beside the axis
+    under its own half of the pair, s_p left and s_n right: the outer heads
+    joined up to the side's source bus, the inner heads down to the tail."""
+    size, count = GM["xrd"]
+    w = nm(size[0])
+    bx = 700 + HEAD
+    centres = [Y_RD - w // 2 - k * (w + 500) for k in range(count)]
+    for sx, bus in ((-1, S_P), (1, S_N)):
+        d.at(0, 0, sx)
+        for yc in centres:
+            inner, outer = d.res(yc, bx, size, horizontal=True)
+        # one rpm and psdm over the stack (rpm.2, psdm.1)
+        d.box("rpm", bx - HEAD - 200, centres[-1] - w // 2 - 200, bx + nm(size[1]) + HEAD + 200, centres[0] + w // 2 + 200)
+        d.box("psdm", bx - HEAD - 200, centres[-1] - w // 2 - 200, bx + nm(size[1]) + HEAD + 200, centres[0] + w // 2 + 200)
+        d.wire("m1", outer, centres[-1], outer, bus, 400)
+        d.bus_via(outer, bus)
+        d.wire("m1", inner, centres[0], inner, Y_TAIL, 400)
+        d.centred("via1", inner, Y_TAIL, 150)
+    d.at(0, 0)
+    return inner
+
+
+def bleed_diode(d, well, y_vbl):
+    """xmbd beyond the right bleeder half, in its n-well: source over to
+    the outer n-tap, drain and gate strapped below and down to the
+    bleeders' gate line, which runs out to it."""
+    wf, l, n = fingers(GM["xmbd"])
+    assert n == 1
+    x0 = well[1] + 110
+    y0 = y_vbl + 1200
+    ys = y0 - GAP - 330
+    xs, gs = d.mos(x0, y0, wf, l, 1, "p", {0: (y0, y0 + wf + 300), 1: (y_vbl - 160, y0)},
+                   {0: (ys, y0 + wf + 130)})
+    d.strap(gs[0], xs[1] + 250, ys, [xs[1]], [xs[1]])
+    d.wire("m1", well[1] - 180 - 205, y0 + wf + 300, xs[0], y0 + wf + 300, 320)
+    d.centred("via1", xs[1], y_vbl, 150)
+    d.wire("m2", 16000, y_vbl, xs[1], y_vbl, 370)
+    d.box("nwell", well[1] - 500, ys - 300, xs[1] + 145 + 180, y0 + wf + 180)
+
+
+TAIL_ROWS = (list("tttttttttttt"), list("ttttprmtttt"), list("tttttttttttt"))
+
+
+def tail_rows(d):
+    """The 32 tail units with the reference xmref (R), xmpm (P) and xmbm (M)
+    in three rows of 20/1 um units, two fingers each: TTTTTTTTTTTT, TTTT P R
+    M TTTT with the mirror devices at the centre, TTTTTTTTTTTT. The first row
+    drains up to its tail bus; the second is flipped, sharing the first's
+    vss tap and draining down to the buses that the third drains up to.
+    Every gate strap is iref. Returns the buses and the rows' extent."""
+    (w, l, nf), count = GM["xmt"]
+    for name in ("xmref", "xmpm", "xmbm"):
+        assert GM[name] == (w, l, nf)
+    assert nf == 2 and sum(row.count("t") for row in TAIL_ROWS) == count
+    wf, l, _ = fingers((w, l, nf))
+    # y of each row's diffusion edge at its strap, and its direction
+    strap_a = Y_TAIL - 700
+    edge_a = strap_a - 165 - GAP
+    tap_ab = edge_a - wf - 1300
+    edge_b = tap_ab - 1300 - wf
+    strap_b = edge_b - GAP - 165
+    bus = dict(p=strap_b - 600, m=strap_b - 1200, t=strap_b - 1800, r=strap_b)
+    strap_c = bus["t"] - 700
+    edge_c = strap_c - 165 - GAP
+    tap_c = edge_c - wf - 1300
+    rows = ((TAIL_ROWS[0], edge_a, 1, dict(t=Y_TAIL)), (TAIL_ROWS[1], edge_b, -1, bus),
+            (TAIL_ROWS[2], edge_c, 1, dict(t=bus["t"])))
+    extent = 0
+    for units, edge, sy, buses in rows:
+        n = 2 * len(units) + 2
+        x0 = -row_width(n, l) // 2
+        extent = max(extent, -x0)
+        # local frame: diffusion from -wf to 0 below the strap side
+        d.at(0, edge, 1, sy)
+        columns, gates = {}, {}
+        for c in range(n + 1):
+            if c % 2 or c in (0, n):
+                columns[c] = (-wf - 1300, -wf)
+            else:
+                columns[c] = (0, sy * (buses[units[(c - 2) // 2]] - edge) + 160)
+        for i in range(n):
+            gates[i] = (-wf - GAP - 330, 130) if i in (0, n - 1) else (-wf - 130, GAP + 330)
+        xs, gs = d.mos(x0, -wf, wf, l, n, "n", columns, gates)
+        for c in range(2, n, 2):
+            d.centred("via1", xs[c], sy * (buses[units[(c - 2) // 2]] - edge), 150)
+        picks = [xs[c] for c in range(1, n, 2)]
+        yc = d.strap(gs[1], gs[n - 2] + l, GAP, picks, picks)
+        d.wire("m2", picks[0], yc, picks[-1], yc, 370)
+        for xc in picks:
+            d.centred("via1", xc, yc, 150)
+        for i, c in ((0, 0), (n - 1, n)):
+            xc = gs[i] + l // 2
+            d.poly_contact(xc, -wf - GAP - 165)
+            d.wire("m1", xs[c], -wf - GAP - 165, xc, -wf - GAP - 165, 320)
+        # iref off the axis, clear of vlob's m3 on it, up to its m4
+        d.stack(X_IREF, yc, "m2", "m4")
+        d.at(0, 0)
+    for y in (tap_ab, tap_c):
+        d.tap(-extent - 500, y - 205, extent + 500, y + 205, "p")
+        for sx in (-1, 1):
+            d.stack(sx * X_VSS, y, "m1", "m4")
+    # both tail buses, joined in m3 beyond the rows' ends
+    x_end = extent + 1100
+    d.wire("m2", -x_end, Y_TAIL, x_end, Y_TAIL, 370)
+    d.wire("m2", -x_end, bus["t"], x_end, bus["t"], 370)
+    for sx in (-1, 1):
+        d.stack(sx * x_end, Y_TAIL, "m2", "m3")
+        d.stack(sx * x_end, bus["t"], "m2", "m3")
+        d.wire("m3", sx * x_end, Y_TAIL, sx * x_end, bus["t"], 300)
+    return dict(tail=Y_TAIL, tail_c=bus["t"], vbp=bus["p"], vbl=bus["m"], iref=bus["r"],
+                straps=(strap_a, strap_b, strap_c), tap=tap_c, extent=extent)
+
+
+def mirror_rows(d, ya, size, units, order, ties, gate):
+    """pmos mirror in two rows of drain-sharing units about a shared n-tap,
+    row A (from ya) drains up, row B drains down, each unit's bus nearer or
+    farther in the order given; dummies at the ends tied to vdd. Each bus
+    net is tied across in m3 at ties[net], where the gate straps join the
+    diode's net gate. Returns the rows' extent, the n-tap and the buses."""
+    wf, l, nf = fingers(size)
     n = 2 * len(units) + 2
-    pitch = l + SD
-    x0 = -(n * pitch + SD) // 2
-    x1 = x0 + n * pitch + SD
-    ya = top - 1800 - wf
+    x0 = -row_width(n, l) // 2
+    x1 = x0 + row_width(n, l)
     ntap = ya - 1300
     yb = ntap - 1300 - wf
     buses = {}
     for row, y0, sign in (("a", ya, 1), ("b", yb, -1)):
         edge = y0 + wf if sign > 0 else y0
-        bus = {u: edge + sign * 600 * (k + 1) for k, u in enumerate("abc")}
+        bus = {u: edge + sign * 600 * (k + 1) for k, u in enumerate(order)}
         buses[row] = bus
         columns, gates = {}, {}
         ys = y0 - GAP - 330 if sign > 0 else y0 + wf + GAP
@@ -486,10 +682,7 @@ def pmos_rows(d, top):
                 yb_ = bus[units[(c - 2) // 2]]
                 columns[c] = (y0 + wf, yb_ + 160) if sign > 0 else (yb_ - 160, y0)
         for i in range(n):
-            if sign > 0:
-                gates[i] = (ys, y0 + wf + 130)
-            else:
-                gates[i] = (y0 - 130, ys + 330)
+            gates[i] = (ys, y0 + wf + 130) if sign > 0 else (y0 - 130, ys + 330)
         xs, gs = d.mos(x0, y0, wf, l, n, "p", columns, gates)
         for c in range(2, n, 2):
             d.centred("via1", xs[c], bus[units[(c - 2) // 2]], 150)
@@ -497,272 +690,478 @@ def pmos_rows(d, top):
         yc = d.strap(gs[1], gs[n - 2] + l, ys, picks, picks)
         for xc in picks:
             d.centred("via1", xc, yc, 150)
-        d.wire("m2", picks[0], yc, x1 + 1000, yc, 370)
-        d.stack(x1 + 1000, yc, "m2", "m3")
+        d.wire("m2", min(picks[0], ties[gate]), yc, max(picks[-1], ties[gate]), yc, 370)
+        d.stack(ties[gate], yc, "m2", "m3")
         for i, c in ((0, 0), (n - 1, n)):
             xc = gs[i] + l // 2
             d.poly_contact(xc, yc)
             d.wire("m1", xs[c], yc, xc, yc, 320)
         for u, yu in bus.items():
-            d.wire("m2", x0 - 1000 if u == "b" else x0, yu, x1 + 1000 if u == "a" else x1, yu, 370)
-    # ties: vg on the left, vbp on the right, vlob by the m3 on the axis
-    d.wire("m3", x0 - 1000, buses["b"]["b"], x0 - 1000, buses["a"]["b"], 300)
-    d.wire("m3", x1 + 1000, buses["b"]["a"], x1 + 1000, buses["a"]["a"], 300)
-    for row in "ab":
-        d.stack(x0 - 1000, buses[row]["b"], "m2", "m3")
-        d.stack(x1 + 1000, buses[row]["a"], "m2", "m3")
-        d.stack(0, buses[row]["c"], "m2", "m3")
+            d.wire("m2", min(x0, ties[u]), yu, max(x1, ties[u]), yu, 370)
+    for u, x in ties.items():
+        d.wire("m3", x, buses["b"][u], x, buses["a"][u], 300)
+        for row in "ab":
+            d.stack(x, buses[row][u], "m2", "m3")
     d.tap(x0 - 500, ntap - 205, x1 + 500, ntap + 205, "n")
     d.box("nwell", x0 - 1000, yb - 1000, x1 + 1000, ya + wf + 1000)
+    return x0, x1, ntap, buses
+
+
+def pmos_rows(d, top, vbp_x):
+    """The three pmos mirror devices of gm in two rows of ABCCBA ABCCBA,
+    A xmpd (vbp), B xmps (vg), C xmpl (vlob): vg tied on the left, vbp on
+    the right, vlob on the axis. top is the highest bus allowed; vbp
+    arrives in m3 at vbp_x."""
+    units = list("abccba" * 2)
+    wf, l, nf = fingers(GM["xmpd"])
+    assert nf == 4 * units.count("a"), "two fingers a unit, two rows"
+    n = 2 * len(units) + 2
+    half = row_width(n, l) // 2
+    ties = dict(a=half + 1000, b=-half - 1000, c=0)
+    x0, x1, ntap, buses = mirror_rows(d, top - 1800 - wf, GM["xmpd"], units, "abc", ties, "a")
+    d.stack(vbp_x, buses["a"]["a"], "m2", "m3")
     d.wire("m1", -X_VDD, ntap, X_VDD, ntap, 290)
     for sx in (-1, 1):
         d.stack(sx * X_VDD, ntap, "m1", "m4")
     d.label("m1", "vdd", 0, ntap)
     d.label("m2", "vg", x0 - 600, buses["a"]["b"])
-    return x0, x1, ya, yb, ntap, buses
+    return x0, x1, ntap, buses
 
 
-def replica(d, yb_bus, vg_bus, vlob_bus):
-    """Replica bias below the pmos rows: xmrs (vlob), xmrg (vg), xmrb and
-    xrh, with their substrate tap. Risers rise between row B's drain
-    stripes. Returns the tap's centre line."""
-    y_top = yb_bus - 1000
-    y_join = y_top - nm(GM["xmrs"][0] / GM["xmrs"][2]) - 600
-    y_tap = y_join - 1000
-
-    def diode(x0, size, riser, bus):
-        wf, l, n = fingers(size)
+def replica(d, vlob_bus, vg_bus):
+    """Replica bias below the pmos rows, drains up: the switch replica xmrs
+    (vlob) over xrh, the pair replica xmrg (vg) over xrdr, and xmrb, whose
+    drain xrep joins both resistors' lower heads; xmrb's gate shares xmrg's
+    strap and its source goes down to the tap. Returns the tap's centre
+    line."""
+    names = ("xmrs", "xmrg", "xmrb")
+    y_top = vlob_bus - 1000
+    ys = y_top + GAP
+    lowest = y_top - max(fingers(GM[name])[0] for name in names)
+    y_src = lowest - 800
+    longest = max(nm(GM[k][1]) for k in ("xrh", "xrdr"))
+    y_rep = lowest - 1700 - 2 * HC - longest
+    y_tap = y_rep - 2100
+    placed = {}
+    x = -6000
+    for name, bus, gap in zip(names, (vlob_bus, vg_bus, None), (1500, 600, 0)):
+        wf, l, n = fingers(GM[name])
         y0 = y_top - wf
-        cols = {c: (y_join - 160, y0) if c % 2 == 0 else (y0 + wf, y_top + GAP + 165) for c in range(n + 1)}
-        xs, gs = d.mos(x0, y0, wf, l, n, "n", cols, {i: (y0 - 130, y_top + GAP + 330) for i in range(n)})
-        d.strap(gs[0], gs[-1] + l, y_top + GAP, xs[1::2], xs[1::2])
-        for xc in xs[::2]:
-            d.centred("via1", xc, y_join, 150)
-        d.wire("m1", riser, y_top + GAP + 165, riser, bus, 320)
-        d.centred("via1", riser, bus, 150)
-        return xs
-
-    wf_rs = nm(GM["xmrs"][0] / GM["xmrs"][2])
-    xs_rs = diode(-10905, GM["xmrs"], -10320, vlob_bus)
-    xs_rg = diode(-8425, GM["xmrg"], -7740, vg_bus)
-    d.box("nsdm", -10905 - 125, y_top - wf_rs - 125, xs_rg[-1] + 270, y_top + 125)
-    # xmrb: drain xrep and source vss both down, gate vg beside
-    wf, l, n = fingers(GM["xmrb"])
-    y0 = y_top - wf
-    xs, gs = d.mos(-6000, y0, wf, l, n, "n", {0: (y_join - 160, y0), 1: (y_tap, y0)},
-                   {0: (y0 - 130, y_top + GAP + 330)})
-    d.centred("via1", xs[0], y_join, 150)
-    px = xs[-1] + 145 + 370
-    yc = d.strap(gs[0], px + 250, y_top + GAP, [px], [px])
-    d.wire("m1", xs_rg[1], yc, px, yc, 320)
-    # xrh between arep and xrep
-    l_rh = nm(GM["xrh"])
-    low, high = d.res(-12800, y_join + 1080, l_rh)
-    assert low == y_join
-    d.centred("via1", -12800, low, 150)
-    d.wire("m2", -12800, y_join, xs_rs[-1], y_join, 370)
-    d.wire("m2", xs_rg[0], y_join, xs[0], y_join, 370)
-    d.centred("via1", -12800, high, 150)
-    d.centred("via1", xs_rg[0], high, 150)
-    d.wire("m2", -12800, high, xs_rg[0], high, 370)
-    d.tap(-11500, y_tap - 205, 3000, y_tap + 205, "p")
+        if bus is None:
+            assert n == 1
+            cols = {0: (y_rep - 160, y0), 1: (y_tap, y0)}
+        else:
+            cols = {c: (y_src - 160, y0) if c % 2 == 0 else (y0 + wf, ys + 165) for c in range(n + 1)}
+        xs, gs = d.mos(x, y0, wf, l, n, "n", cols, {i: (y0 - 130, ys + 330) for i in range(n)})
+        placed[name] = (xs, gs, l)
+        if bus is not None:
+            d.wire("m1", xs[1], ys + 165, xs[1], bus, 320)
+            d.centred("via1", xs[1], bus, 150)
+        x = xs[-1] + 145 + gap
+    # straps: xmrs on vlob, xmrg and xmrb on vg
+    xs, gs, l = placed["xmrs"]
+    d.strap(gs[0], gs[-1] + l, ys, xs[1::2], xs[1::2])
+    d.wire("m1", xs[0], y_src, xs[-1], y_src, 320)
+    xg, gg, _ = placed["xmrg"]
+    xb, gb, lb = placed["xmrb"]
+    d.strap(gg[0], gb[0] + lb, ys, [xg[1]], [xg[1]])
+    # xrh under xmrs, xrdr under xmrg, lower heads on xrep
+    ends = []
+    for name, rname in (("xmrs", "xrh"), ("xmrg", "xrdr")):
+        xs = placed[name][0]
+        xr = (xs[0] + xs[-1]) // 2
+        low, high = d.res(xr, y_rep + HC, GM[rname])
+        assert low == y_rep and high <= lowest - 1700
+        d.wire("m1", xr, high, xr, y_src, 320)
+        d.centred("via1", xr, low, 150)
+        ends.append(xr)
+    d.wire("m1", xg[0], y_src, ends[1], y_src, 320)
+    d.wire("m2", ends[0], y_rep, xb[0], y_rep, 370)
+    d.centred("via1", xb[0], y_rep, 150)
+    xs = placed["xmrs"][0]
+    d.box("nsdm", xs[0] - 270, y_top - max(fingers(GM[name])[0] for name in names) - 125, xb[-1] + 270, y_top + 125)
+    d.tap(-13000, y_tap - 205, 13000, y_tap + 205, "p")
+    for sx in (-1, 1):
+        d.stack(sx * X_VSS, y_tap, "m1", "m4")
+    # a p-tap up xmrs's outer side: the 9 um fingers put its top over
+    # 15 um from the tap below (LU.2)
+    xt = -6000 - 600
+    wf = fingers(GM["xmrs"])[0]
+    d.tap(xt - 205, y_top - wf, xt + 205, y_top, "p")
+    d.wire("m1", xt, y_top - wf + 200, xt, y_tap, 290)
     return y_tap
 
 
-def decaps(d, y_tap):
-    """The three 0.8 pF decoupling MIMs on one vss bottom plate. Returns
-    the plate strip's centre line and the top of the capm."""
+def decaps(d, top, nets):
+    """Decoupling MIMs at the foot, from the left: xcvg, xcvbn and xcvl on
+    one vss plate, then xcvbl alone on a vdd plate. nets gives, for vg,
+    iref, vlob and vbl, the x where each arrives from above (m3, m4, m3, m3).
+    vss reaches the shared plate through the gaps between its MIMs."""
     side = nm(GM["xcvbn"])
-    assert nm(GM["xcvg"]) == side == nm(GM["xcvl"])
-    top = y_tap - 2500
-    for x0 in (-side - side // 2 - 1000, -side // 2, side // 2 + 1000):
-        d.mim(x0, top - side, side, side, "n")
-    strip = top + 250
-    d.wire("m2", -side - side // 2 - 1000, strip, side + side // 2 + 1000, strip, 370)
-    for x in (-9000, 0, 2500):
-        d.wire("m1", x, strip, x, y_tap, 320)
-        d.centred("via1", x, strip, 150)
-    for sx in (-1, 1):
-        d.wire("m2", -10500 if sx < 0 else 2000, y_tap, sx * X_VSS, y_tap, 370)
-    d.centred("via1", -10500, y_tap, 150)
-    d.centred("via1", 2000, y_tap, 150)
-    return strip, top
+    for name in ("xcvg", "xcvl", "xcvbl"):
+        assert nm(GM[name]) == side
+    y0 = top - side
+    xs = [-side - side // 2 - 1000, -side // 2, side // 2 + 1000]
+    for x in xs:
+        d.mim(x, y0, side, side, "")
+    xv = xs[-1] + side + 2300
+    d.mim(xv, y0, side, side, "w")
+    gaps = [xs[1] - 500, xs[2] - 500]
+    # vg, iref: straight down onto their plates
+    xg = nets["vg"]
+    d.wire("m3", xg, nets["y"], xg, top + 1700, 300)
+    d.stack(xg, top + 1700, "m3", "m4")
+    d.wire("m4", xg, top + 1700, xg, top - 400, 500)
+    d.wire("m4", nets["iref"], nets["y"], nets["iref"], top - 400, 500)
+    # vlob under vbl, each in m3 then down in m4
+    xl = xs[2] + 1000
+    d.wire("m3", 0, nets["y"], 0, top + 2500, 300)
+    d.wire("m3", 0, top + 2500, xl, top + 2500, 300)
+    d.stack(xl, top + 2500, "m3", "m4")
+    d.wire("m4", xl, top + 2500, xl, top - 400, 500)
+    xb = xv + side // 2
+    d.wire("m3", X_BL, nets["y"], X_BL, top + 3500, 300)
+    d.wire("m3", X_BL, top + 3500, xb, top + 3500, 300)
+    d.stack(xb, top + 3500, "m3", "m4")
+    d.wire("m4", xb, top + 3500, xb, top - 400, 500)
+    # vss down the plate's gaps, vdd to xcvbl's plate from the right spine
+    for sx, gap in ((-1, gaps[0]), (1, gaps[1])):
+        d.path("m4", [(sx * X_VSS, nets["y"]), (sx * X_VSS, top + 4500), (gap, top + 4500), (gap, y0 + side // 2)], 500)
+        d.centred("via3", gap, y0 + side // 2, 200)
+    d.path("m4", [(X_VDD, nets["y"]), (X_VDD, top + 1700), (xv - 250, top + 1700)], 500)
+    d.stack(xv - 250, top + 1700, "m2", "m4")
+    d.wire("m2", xv - 250, top + 1700, xv - 250, top, 370)
+    return y0
 
 
-def bulkdrv(d, sx, lo_end, yw, wd):
-    """One bulk driver, local x outward from X_BD: xrwa and xrwb run
-    inward below it to the source buses; nmos and pmos rows meet on six m2
-    tracks; the MIMs stand in one column (the pw pair on one plate, xcc,
-    xcin, xcen) with xrpd's segments under it; xren runs along bulk_en
-    above the LO MIMs."""
-    b = BULKDRV
-    # o1 kept off g2 and g1, whose coupling to it costs loop margin
-    track = dict(o2=11100, g2=12500, n2=13500, o1=14500, ens=15500, g1=16500)
-    yn, yp = 9800, 18000
-    ntap = yp + max(fingers(b[k])[0] for k in ("xmp1", "xmp2", "xmpk")) + 1300
-    d.at(sx * X_BD, 0, sx)
-    points = {net: [] for net in track}
-
-    def device(x0, name, kind, first, second, gate):
-        """Columns alternate first, second from the left."""
-        wf, l, n = fingers(b[name])
-        nets = [(first, second)[i % 2] for i in range(n + 1)]
-        y0, ys = (yn - wf, yn + GAP) if kind == "n" else (yp, yp - GAP - 330)
-        cols = {}
-        for i, net in enumerate(nets):
-            if kind == "n":
-                cols[i] = (Y_VSS, y0) if net == "vss" else (y0 + wf, track[net] + 160)
-            else:
-                cols[i] = (y0 + wf, ntap) if net == "vdd" else (track[net] - 160, y0)
-        gates = {i: (y0 - 130, ys + 330) if kind == "n" else (ys, y0 + wf + 130) for i in range(n)}
-        xs, gs = d.mos(x0, y0, wf, l, n, kind, cols, gates, low_vt=name in LOW_VT)
-        for xc, net in zip(xs, nets):
-            if net in track:
-                d.centred("via1", xc, track[net], 150)
-                points[net].append(xc)
-        px = x0 + n * (l + SD) + SD + 370
-        yc = d.strap(gs[0], px + 250, ys, [px], [px])
-        d.wire("m1", px, yc, px, track[gate], 320)
-        d.centred("via1", px, track[gate], 150)
-        points[gate].append(px)
-        return px + 250 + 700
-
-    x = 1000
-    x = device(x, "xmn2", "n", "n2", "o2", "g2")
-    x = device(x, "xmne", "n", "vss", "n2", "ens")
-    xn = device(x, "xmn1", "n", "vss", "o1", "g1")
-    x = xn + 500
-    x = device(x, "xmp2", "p", "vdd", "o2", "g2")
-    x = device(x, "xmpk", "p", "o2", "vdd", "ens")
-    xp = device(x, "xmp1", "p", "vdd", "o1", "g1")
-    d.box("nwell", xn - 200, yp - 1200, xp - 200, ntap + 600)
-    d.tap(xn + 300, ntap - 205, xp - 700, ntap + 205, "n")
-    d.wire("m1", 500, ntap, xn + 300, ntap, 290)
-    # feedback resistors, heads on their tracks
-    xr2 = xp + 635
-    xr1 = xr2 + 2110
-    low, high = d.res(xr2, track["o2"] + 1080, nm(b["xrf2"]))
-    d.wire("m1", xr2, track["g2"], xr2, high, 320)
-    d.centred("via1", xr2, track["o2"], 150)
-    d.centred("via1", xr2, track["g2"], 150)
-    points["o2"].append(xr2)
-    points["g2"].append(xr2)
-    low, high = d.res(xr1, track["o1"] - 200 + 1080, nm(b["xrf1"]))
-    d.wire("m1", xr1, track["g1"], xr1, high, 320)
-    d.stack(xr1, track["o1"], "m1", "m4")
-    d.centred("via1", xr1, track["g1"], 150)
-    points["o1"].append(xr1)
-    points["g1"].append(xr1)
-    # MIMs
-    cx = xr1 + 2300
-    co, cp, cc, ci, ce = (nm(b[k]) for k in ("xcout", "xcpad", "xcc", "xcin", "xcen"))
-    d.mim(cx, 3500, co, co, "w")
-    d.mim(cx + co + 1000, 3500, cp, cp, "")
-    d.box("m3", cx - 500, 3000, cx + co + 1500 + cp, 3500 + max(co, cp) + 500)
-    ycc = max(3500 + co, 3500 + cp) + 2300
-    d.mim(cx, ycc, cc, cc, "w")
-    yci = ycc + cc + 2200
-    d.mim(cx, yci, ci, ci, "s")
-    yce = yci + ci + 2200
-    d.mim(cx, yce, ce, ce, "")
-    edge = cx + max(co + 1000 + cp, ci, ce) + 500
-    points["g2"].append(cx - 250)
-    assert ycc - 435 < track["g2"] < ycc + cc + 435
-    d.wire("m4", xr1, track["o1"], cx + 400, track["o1"], 500)
-    xo = xr2 + 1055
-    points["o2"].append(xo)
-    d.stack(xo, track["o2"], "m2", "m4")
-    d.wire("m4", xo, track["o2"], xo, ycc - 1300, 500)
-    d.wire("m4", xo, ycc - 1300, cx + 1000, ycc - 1300, 500)
-    d.wire("m4", cx + 1000, ycc - 1300, cx + 1000, 3500 + co - 400, 500)
-    # vss to the top plates of xcpad and xcen, up the column's free side
-    xpad = cx + co + 1000 + cp // 2
-    assert max(co, cc, ci) + 450 < xpad - cx < ce - 450
-    d.wire("m4", xpad, Y_VSS, xpad, yce + 400, 500)
-    d.stack(xpad, Y_VSS, "m1", "m4")
-    # g1 up from xrf1's head to xcin
-    d.wire("m2", xr1, track["g1"], xr1, yci - 250, 370)
-    d.wire("m2", xr1, yci - 250, cx, yci - 250, 370)
-    # ens down beside the column to its track; capm.11 keeps unrelated m3
-    # 1.34 um from a MIM
-    xe = cx - 1600
-    points["ens"].append(xe)
-    d.stack(xe, track["ens"], "m2", "m3")
-    d.wire("m3", xe, track["ens"], xe, yce, 300)
-    d.wire("m3", xe, yce, cx, yce, 300)
-    for net, y in track.items():
-        d.wire("m2", min(points[net]), y, max(points[net]), y, 370)
-    # xren along bulk_en, its ens head above xcen
-    l = nm(b["xren"])
-    inner, outer = d.res(Y_EN, cx + ce // 2 - 1080 - l, l, horizontal=True)
-    d.stack(outer, Y_EN, "m1", "m3")
-    d.wire("m3", outer, Y_EN, outer, yce + ce, 300)
-    d.stack(inner, Y_EN, "m1", "m4")
-    d.wire("m4", inner, Y_EN, -X_BD, Y_EN, 500)
-    # xrpd: straight segments side by side under the column, clear of the
-    # RF MIM, joined head to head; pw in at the first, vss at the last, their
-    # poly ending 1.3 um under the substrate tap
-    l, count = nm(b["xrpd"][0]), b["xrpd"][1]
-    assert count % 2 == 0
-    lanes = [edge - 635 - k * 2110 for k in range(count - 1, -1, -1)]
-    assert X_BD + lanes[0] - 635 > X_CIN + nm(GM["xcin"]) + 500
-    ends = [d.res(xl, -2160 - l, l) for xl in lanes]
-    for k in range(count - 1):
-        y = ends[k][k % 2]
-        d.wire("m1", lanes[k], y, lanes[k + 1], y, 290)
-    d.wire("m2", cx - 250, 3500, cx - 250, ends[0][1], 370)
-    d.wire("m2", cx - 250, ends[0][1], lanes[0], ends[0][1], 370)
-    d.centred("via1", lanes[0], ends[0][1], 150)
-    d.wire("m1", lanes[-1], ends[-1][1], lanes[-1], Y_VSS, 320)
-    # substrate tap and supplies
-    d.tap(300, Y_VSS - 205, lanes[-1] + 500, Y_VSS + 205, "p")
-    d.centred("via1", 800, Y_VSS, 150)
-    d.stack(500, Y_VDD, "m2", "m3")
-    d.wire("m3", 500, Y_VDD, 500, ntap, 300)
-    d.stack(500, ntap, "m1", "m3")
-    # LO into xcin's top plate
-    lx = lo_end[0] - X_BD
-    d.wire("m2", lx, lo_end[1], -500, lo_end[1], 370)
-    d.stack(-500, lo_end[1], "m2", "m4")
-    d.wire("m4", -500, lo_end[1], -500, Y_LO, 500)
-    d.wire("m4", -500, Y_LO, cx + ci // 2, Y_LO, 500)
-    assert yci + 450 < Y_LO < yci + ci - 450
-    # well: the p-well bar from the deep n-well, and xrwa, xrwb below
-    d.wire("m2", XG + wd + 1500 - X_BD, yw, cx - 250, yw, 370)
-    l = nm(b["xrw"])
-    inner = 20500 - X_BD
-    for yr in (-3200, -5310):
-        low, high = d.res(yr, inner + 1080, l, horizontal=True)
-        d.stack(high + 490, yr, "m1", "m3")
-    d.wire("m3", high + 490, -5310, high + 490, yw, 300)
-    d.stack(high + 490, yw, "m2", "m3")
-    d.wire("m1", inner + 700, -3200, inner + 700, D_P, 320)
-    d.centred("via1", inner + 700, D_P, 150)
-    d.stack(inner - 700, -5310, "m1", "m2")
-    d.wire("m2", inner - 700, -5310, inner - 700, D_N, 370)
-    d.at(0, 0)
-    return edge
-
-
-def rf_caps(d, yt, yb, vg_bus):
-    """RF coupling MIMs, bottom plate on the gate, and the gate bias
-    resistors from the vg bus."""
-    side, l = nm(GM["xcin"]), nm(GM["xrg"])
-    y0, jog = -49500, -11400
-    for sx, yg, name in ((-1, yt, "rf_p"), (1, yb, "rf_n")):
+def rf_caps(d, g_p, g_n, vg_bus):
+    """RF coupling MIMs, bottom plate on the gate, reached in m3 from the
+    pair's gate lines, and the gate bias resistors from the vg bus."""
+    side = nm(GM["xcin"])
+    l = nm(GM["xrg"][1])
+    y0 = Y_CIN - side
+    # both gates drop at the same distance from the axis, then run out
+    # into the plate just under its top
+    xd = min(abs(g_p[0]), abs(g_n[0]))
+    for sx, (_, yg), name in ((-1, g_p, "rf_p"), (1, g_n, "rf_n")):
+        d.at(0, 0)
+        d.stack(sx * xd, yg, "m2", "m3")
+        d.path("m3", [(sx * xd, yg), (sx * xd, Y_CIN - 300), (sx * (X_CIN + 1000), Y_CIN - 300)], 300)
         d.at(0, 0, sx)
         d.mim(X_CIN, y0, side, side, "w")
         d.label("m4", name, X_CIN + side // 2, y0 + side // 2)
-        d.stack(X_G, yg, "m2", "m3")
-        d.wire("m3", X_G, yg, X_G, jog, 300)
-        d.stack(X_G, jog, "m2", "m3")
-        d.wire("m2", X_G, jog, X_CIN - 250, jog, 370)
-        low, high = d.res(X_RG, vg_bus - 1080 - l, l)
+        low, high = d.res(X_RG, vg_bus + HC, GM["xrg"])
         d.centred("via1", X_RG, high, 150)
-        d.stack(X_RG, low, "m1", "m2")
-        d.wire("m2", X_RG, low, X_CIN - 250, low, 370)
-        d.wire("m2", X_CIN - 250, low, X_CIN - 250, y0 - 435, 370)
+        d.wire("m2", X_RG, high, X_CIN - 250, high, 370)
+        d.centred("via1", X_RG, low, 150)
     d.at(0, 0)
+
+
+# ---------------------------------------------------------------------------
+# Bulk drivers and their bias
+# ---------------------------------------------------------------------------
+# Each driver stands beyond its LO MIM, mirrored about the axis, local x
+# outward from X_BD: pmos row low, nmos row high, four m2 tracks between
+# them; each stage's nfet gate faces its MIM above and its pfet gate its MIM
+# below, so no gate runs beside an output. Its well coupling, well
+# resistors and supplies sit under the LO MIM, beside the quad's well.
+X_BD = 52500                # inner edge of each bulk driver, its plates 1.5 um off the LO MIM's
+Y_SS3, Y_SD3 = -2000, -300  # m3 supply lines out to the drivers
+T_O2, T_ENS, T_O1, T_N2 = 31800, 32800, 33800, 34800    # driver tracks; o1 beside neither gate
+Y_VDDR, Y_VSSR = 24200, 42100   # driver n-tap and p-tap
+Y_NB = 51500                # nb under the enable MIM
+Y_NBT = Y_LO + 250 + nm(QUAD["xcl"]) + 1900     # nb out of drvbias, above the LO MIMs
+Y_EN = Y_NBT + 18800        # xren and bulk_en along the top edge
+X_CO, Y_CO = 27000, 1500    # xcout, on the p-well plate beside the well
+Y_XRW = (-3200, -5310)      # xrwb, xrwa
+X_PD = 65200                # first xrpd segment
+# driver's local x: stage 2 (xmpk, xmp2; xmne and xmn2 on one diffusion)
+# inner, stage 1 outer, each stage's MIMs over and under it
+X_P2, X_N2, X_S1 = 2760, 1000, 10000        # xmp2, the n2 diffusion, stage 1
+X_CP2, X_CP1, X_CN2, X_CN1 = 3000, 9800, 1000, 8800
+X_RP2, X_RP1, X_RN2, X_RN1 = 8300, 14100, 7000, 16800  # xrn2's column also takes ens down
+X_O2, X_O1 = 1500, 4600     # o2 down to xcout, o1 to the second stage's MIMs
+X_DD, X_DS = 19000, 20000   # vdd and vss drops
+
+
+def fet(d, x0, y0, size, kind, nets, strap, pick=None, lead=None):
+    """One device of a bulk driver: columns alternate nets[0], nets[1], ...
+    as given per column in nets, each (net, bottom, top) of its m1; strap
+    "up" or "down" at the gates' end on that side, contacted at the
+    columns numbered in pick or, with lead, at a pickup that far left of
+    the diffusion.
+    Returns the columns, gates and the strap's centre line."""
+    wf, l, n = fingers(size)
+    columns = {c: (bottom, top) for c, (_, bottom, top) in enumerate(nets)}
+    assert len(nets) == n + 1
+    if strap == "up":
+        ys = y0 + wf + GAP
+        gates = {i: (y0 - 130, ys + 330) for i in range(n)}
+    else:
+        ys = y0 - GAP - 330
+        gates = {i: (ys, y0 + wf + 130) for i in range(n)}
+    xs, gs = d.mos(x0, y0, wf, l, n, kind, columns, gates)
+    if lead is not None:
+        px = x0 - lead
+        yc = d.strap(px - 250, gs[-1] + l, ys, [px], [px])
+    else:
+        yc = d.strap(gs[0], gs[-1] + l, ys, [xs[c] for c in pick], [xs[c] for c in pick])
+    return xs, gs, yc
+
+
+def well_drive(d, sx, yw, wd):
+    """Under the LO MIM, beside the quad's well: xcout and xcpad on the
+    well's plate, fed by the p-well bar; xrwa and xrwb in to the switch
+    sources; xrpd's four segments down outside the RF MIM; the supply
+    lines out to the driver. Returns the x of the driver's supply drops."""
+    b = BULKDRV
+    d.at(0, 0, sx)
+    co, cp = nm(b["xcout"]), nm(b["xcpad"])
+    d.mim(X_CO, Y_CO, co, co, "ws")
+    d.mim(X_CO + co + 1000, Y_CO, cp, cp, "")
+    d.box("m3", X_CO - 500, Y_CO - 500, X_CO + co + 1500 + cp, Y_CO + co + 500)     # one plate (capm.2b)
+    d.wire("m2", XG + wd + 1500, yw, X_CO - 250, yw, 370)
+    # xrwb to d_n (upper bus), xrwa to d_p; outer heads up to the plate
+    inner = 21000                 # poly 0.48 um off the bleeders' outer n-tap
+    l = nm(b["xrw"][1])
+    for yr in Y_XRW:
+        low, high = d.res(yr, inner + HC, b["xrw"], horizontal=True)
+    d.wire("m1", inner + 600, Y_XRW[0], inner + 600, D_N, 320)
+    d.centred("via1", inner + 600, D_N, 150)
+    d.stack(inner - 600, Y_XRW[1], "m1", "m2")
+    d.wire("m2", inner - 600, Y_XRW[1], inner - 600, D_P, 370)
+    xo = high + 600
+    d.wire("m1", xo, Y_XRW[1], xo, 1250, 320)
+    d.centred("via1", xo, 1250, 150)
+    # xrpd: straight segments down outside the RF MIM, joined head to head;
+    # pw in at the first, vss out at the last, both at the top
+    size, count = b["xrpd"]
+    l = nm(size[1])
+    assert count % 2 == 0
+    lanes = [X_PD + k * 2110 for k in range(count)]
+    assert lanes[0] - 635 > X_CIN + nm(GM["xcin"]) + 500 + 500
+    ends = [d.res(xl, -3500 - HEAD - l, size) for xl in lanes]
+    for k in range(count - 1):
+        y = ends[k][k % 2]
+        d.wire("m1", lanes[k], y, lanes[k + 1], y, 290)
+    d.wire("m2", X_CO + co + 435, 1250, lanes[0], 1250, 370)
+    d.wire("m2", lanes[0], 1250, lanes[0], ends[0][1], 370)
+    d.centred("via1", lanes[0], ends[0][1], 150)
+    d.stack(lanes[-1], ends[-1][1], "m1", "m3")
+    d.wire("m3", lanes[-1], ends[-1][1], lanes[-1], Y_SS3, 300)
+    # supplies out from the spines beside gm, in m3 under everything
+    x_vdd, x_vss = X_BD + X_DD, X_BD + X_DS
+    d.stack(X_VSS, Y_SS3, "m3", "m4")
+    d.wire("m3", X_VSS, Y_SS3, max(lanes[-1], x_vss), Y_SS3, 300)
+    d.stack(X_VDD, Y_SD3, "m3", "m4")
+    d.wire("m3", X_VDD, Y_SD3, x_vdd, Y_SD3, 300)
+    # vss up to xcpad's top plate
+    xp = X_CO + co + 1000 + cp // 2
+    d.stack(xp, Y_SS3, "m3", "m4")
+    d.wire("m4", xp, Y_SS3, xp, 2000, 500)
+    d.at(0, 0)
+    return x_vdd, x_vss
+
+
+def bulkdrv(d, sx, lo_end, supplies):
+    """One bulk driver: devices, tracks, gate MIMs and resistors, the enable
+    MIM above with xren along the top edge, nb in from the top."""
+    b = BULKDRV
+    x_vdd, x_vss = (x - X_BD for x in supplies)
+    d.at(sx * X_BD, 0, sx)
+    wp, _, n2 = fingers(b["xmp2"])
+    n1 = fingers(b["xmp1"])[2]
+    assert fingers(b["xmp1"])[0] == wp
+    yp_top = Y_VDDR + 1300 + wp
+    yn = T_N2 + 1000
+    # pmos row, straps away from the tracks but xmpk's
+    wf, _, _ = fingers(b["xmpk"])
+    xs_k, _, _ = fet(d, 0, yp_top - wf, b["xmpk"], "p",
+                     [("vdd", Y_VDDR, yp_top - wf), ("o2", yp_top, T_O2 + 160)], "up", lead=370)
+    px_k = -370
+    d.wire("m1", px_k, yp_top + GAP + 165, px_k, T_ENS, 320)
+    cols = [("vdd", Y_VDDR, yp_top - wp) if c % 2 == 0 else ("o2", yp_top, T_O2 + 160) for c in range(n2 + 1)]
+    xs_p2, _, yc_p = fet(d, X_P2, yp_top - wp, b["xmp2"], "p", cols, "down", pick=range(1, n2 + 1, 2))
+    cols = [("vdd", Y_VDDR, yp_top - wp) if c % 2 == 0 else ("o1", yp_top, T_O1 + 160) for c in range(n1 + 1)]
+    xs_p1, _, _ = fet(d, X_S1, yp_top - wp, b["xmp1"], "p", cols, "down", pick=range(1, n1 + 1, 2))
+    for x0, x1 in ((-800, xs_p2[-1] + 325), (X_S1 - 180, xs_p1[-1] + 325)):
+        d.box("nwell", x0, Y_VDDR - 385, x1, yp_top + 180)
+        d.tap(max(x0 + 180, -600), Y_VDDR - 205, x1 - 180, Y_VDDR + 205, "n")
+    d.wire("m1", -600, Y_VDDR, x_vdd, Y_VDDR, 290)
+    d.stack(x_vdd, Y_VDDR, "m1", "m4")
+    d.wire("m4", x_vdd, Y_SD3, x_vdd, Y_VDDR, 500)
+    d.stack(x_vdd, Y_SD3, "m3", "m4")
+    # nmos row: xmne and xmn2 share a diffusion on n2
+    m2 = fingers(b["xmn2"])[2]
+    nets = ["n2", "vss"] * (fingers(b["xmne"])[2] // 2) + ["o2" if k % 2 else "n2" for k in range(m2 + 1)]
+    cols = []
+    for c, net in enumerate(nets):
+        top = {"vss": Y_VSSR, "n2": yn, "o2": yn}[net]
+        bottom = {"vss": yn, "n2": T_N2 - 160, "o2": T_O2 - 160}[net]
+        cols.append((net, bottom, top))
+    wf, l, n = fingers(b["xmne"])
+    assert fingers(b["xmn2"])[:2] == (wf, l)
+    xs_n, gs_n = d.mos(X_N2, yn, wf, l, len(nets) - 1, "n",
+                       {c: (bottom, top) for c, (_, bottom, top) in enumerate(cols)},
+                       {i: ((yn - GAP - 330, yn + wf + 130) if i < n else (yn - 130, yn + wf + GAP + 330))
+                        for i in range(len(nets) - 1)})
+    px_n = X_N2 - 370
+    d.strap(px_n - 250, gs_n[n - 1] + l, yn - GAP - 330, [px_n], [px_n])
+    d.wire("m1", px_n, yn - GAP - 165, px_n, T_ENS, 320)
+    yc_n = d.strap(gs_n[n], gs_n[-1] + l, yn + wf + GAP, xs_n[n + 1:], [xs_n[n + 1]])
+    cols = [("vss", yn, Y_VSSR) if c % 2 == 0 else ("o1", T_O1 - 160, yn) for c in range(4)]
+    xs_n1, _, _ = fet(d, X_S1, yn, b["xmn1"], "n", cols, "up", pick=(1, 3))
+    d.tap(500, Y_VSSR - 205, x_vss + 300, Y_VSSR + 205, "p")
+    d.stack(x_vss, Y_VSSR, "m1", "m4")
+    y_ce = Y_NB + 1200
+    d.wire("m4", x_vss, Y_SS3, x_vss, y_ce + 500, 500)
+    d.stack(x_vss, Y_SS3, "m3", "m4")
+    # tracks and their vias
+    ends = {"o2": [xs_k[1], X_O2, X_RP2], "ens": [px_k, px_n, X_RN2], "o1": [X_O1, X_RP1],
+            "n2": [xs_n[0], xs_n[n + 2 * (m2 // 2)]]}
+    rails = dict(o2=T_O2, ens=T_ENS, o1=T_O1, n2=T_N2)
+    vias = {"o2": [xs_k[1]] + xs_p2[1::2] + xs_n[n + 1::2],
+            "o1": xs_p1[1::2] + [xs_n1[1], xs_n1[3]],
+            "n2": xs_n[0:n + 1:2] + xs_n[n + 2::2], "ens": [px_k, px_n]}
+    for net, y in rails.items():
+        d.wire("m2", min(ends[net]), y, max(ends[net]), y, 370)
+        for x in sorted(set(vias[net])):
+            d.centred("via1", x, y, 150)
+    # gate MIMs: pfets' below, nfets' above
+    y_cp = Y_VDDR - 1540
+    c = {k: nm(b[k]) for k in ("xcp1", "xcp2", "xcn1", "xcn2", "xcen")}
+    d.mim(X_CP2, y_cp - c["xcp2"], c["xcp2"], c["xcp2"], "n")
+    d.mim(X_CP1, y_cp - c["xcp1"], c["xcp1"], c["xcp1"], "n")
+    y_cn = Y_VSSR + 2100
+    d.mim(X_CN2, y_cn, c["xcn2"], c["xcn2"], "s")
+    d.mim(X_CN1, y_cn, c["xcn1"], c["xcn1"], "s")
+    # pfet gates: strap line down to the MIM and out to the feedback resistor
+    for xs, xr, track, rsize in ((xs_p2, X_RP2, T_O2, b["xrp2"]), (xs_p1, X_RP1, T_O1, b["xrp1"])):
+        picks = xs[1::2]
+        for x in picks:
+            d.centred("via1", x, yc_p, 150)
+        d.wire("m2", picks[0], yc_p, xr, yc_p, 370)
+        d.wire("m2", xs[3], yc_p, xs[3], y_cp + 250, 370)
+        low, high = d.res(xr, track - HC - nm(rsize[1]), rsize)
+        assert high == track
+        d.centred("via1", xr, high, 150)
+        d.centred("via1", xr, low, 150)
+        d.wire("m2", xr, yc_p, xr, low, 370)
+    # nfet gates: pickup up to the MIM's strip, out to the bias resistor
+    for x, xr, rname, x_strip in ((xs_n[n + 1], X_RN2, "xrn2", X_CN2 + c["xcn2"] + 435),
+                                  (xs_n1[1], X_RN1, "xrn1", X_CN1 + c["xcn1"] + 435)):
+        d.centred("via1", x, yc_n, 150)
+        d.wire("m2", x, yc_n, x, y_cn - 250, 370)
+        lo_x = min(xr, x_strip)
+        d.wire("m2", lo_x, y_cn - 250, max(xr, x_strip), y_cn - 250, 370)
+        low, high = d.res(xr, y_cn - 250 + HC, b[rname])
+        d.box("psdm", xr - 375, Y_VSSR, xr + 375, low - 1000)     # psdm.1: one implant with the tap's
+        d.centred("via1", xr, low, 150)
+        d.wire("m1", xr, high, xr, Y_NB, 320)
+        d.centred("via1", xr, Y_NB, 150)
+    # stage inputs: lo to xcn1/xcp1, o1 to xcn2/xcp2; o2 down to xcout
+    xl = X_CP1 + c["xcp1"] // 2
+    assert lo_end[1] == Y_LO
+    d.wire("m2", lo_end[0] - X_BD, Y_LO, xl, Y_LO, 370)
+    d.stack(xl, Y_LO, "m2", "m4")
+    d.wire("m4", xl, Y_LO, xl, y_cn + 400, 500)
+    d.stack(X_O1, T_O1, "m2", "m4")
+    d.wire("m4", X_O1, y_cp - 400, X_O1, y_cn + 400, 500)
+    d.stack(X_O2, T_O2, "m2", "m4")
+    d.path("m4", [(X_O2, T_O2), (X_O2, 11000), (X_CO + 10000 - X_BD, 11000)], 500)
+    # enable MIM above, ens down to its track in m3 between the gate MIMs
+    d.mim(0, y_ce, c["xcen"], c["xcen"], "")
+    d.wire("m3", X_RN2, y_ce, X_RN2, T_ENS, 300)
+    d.centred("via2", X_RN2, T_ENS, 200)
+    d.centred("m3", X_RN2, T_ENS, 490)
+    d.centred("m2", X_RN2, T_ENS, 370)
+    d.path("m4", [(x_vss, y_ce + 500), (c["xcen"] - 300, y_ce + 500)], 500)
+    # nb: across over the gate MIMs, out at the inner edge and up beside the LO MIM
+    d.wire("m2", -1000, Y_NB, X_RN1, Y_NB, 370)
+    d.wire("m2", -1000, Y_NB, -1000, Y_NBT, 370)
+    # xren along the top edge, its ens head over the enable MIM
+    size = b["xren"]
+    xh = c["xcen"] - 2000
+    low, high = d.res(Y_EN, xh - HC - nm(size[1]), size, horizontal=True)
+    assert high == xh
+    d.stack(xh, Y_EN, "m1", "m3")
+    d.wire("m3", xh, Y_EN, xh, y_ce + c["xcen"] - 400, 300)
+    d.stack(low, Y_EN, "m1", "m4")
+    d.wire("m4", low, Y_EN, -X_BD, Y_EN, 500)
+    d.at(0, 0)
+
+
+Y_IR, Y_VS = Y_NBT - 400, Y_NBT + 800     # iref and vss in m3 above the LO MIMs, iref 1.35 um off them (capm.11)
+
+
+def drvbias(d):
+    """Driver bias on the axis above the LO MIMs: the pfet mirror in two
+    rows of xpm (M) and xpd (D), MMMMMMDDMMMMMM, whose lowest bus is nb and
+    runs out to both drivers; xmw and xrw on the left, fed iref in m3 from
+    the axis; the replica diode xmr and xcnb on the right. Returns the tops
+    of the iref, vss and vdd spines."""
+    b = DRVBIAS
+    wf, l, _ = fingers(b["xpm"])
+    assert fingers(b["xpd"])[:2] == (wf, l)
+    nd, nm_ = b["xpd"][2] // 4, b["xpm"][2] // 4
+    units = ["m"] * (nm_ // 2) + ["d"] * nd + ["m"] * (nm_ - nm_ // 2)
+    ya = Y_NBT + 1200 + wf + 2 * 1300
+    x0, x1, ntap, buses = mirror_rows(d, ya, b["xpm"], units, "dm", dict(d=-1200, m=1200), "d")
+    assert buses["b"]["m"] == Y_NBT
+    y_pb = buses["b"]["d"]
+    d.wire("m1", -X_SD, ntap, X_SD, ntap, 290)
+    for sx in (-1, 1):
+        d.stack(sx * X_SD, ntap, "m1", "m4")
+        d.stack(sx * X_SS, Y_VS, "m3", "m4")
+    # xmw: gate iref strapped below, drains down to pb, sources up to xrw
+    wf, l, n = fingers(b["xmw"])
+    xw, yw0 = -29000, Y_VS + 2500
+    x_rw = -22000
+    ys = yw0 - GAP - 330
+    cols = {c: (yw0 + wf, 0) if c % 2 == 0 else (y_pb - 160, yw0) for c in range(n + 1)}
+    xs, gs = d.mos(xw, yw0, wf, l, n, "n", cols, {i: (ys, yw0 + wf + 130) for i in range(n)})
+    yc = d.strap(gs[0], gs[-1] + l, ys, xs[0::2], [xs[0]])
+    for c in range(1, n + 1, 2):
+        d.centred("via1", xs[c], y_pb, 150)
+    d.wire("m2", xs[1], y_pb, x0, y_pb, 370)
+    low, high = d.res(x_rw, Y_VS + 580 + HC, b["xrw"])
+    for c in range(0, n + 1, 2):
+        d.box("m1", xs[c] - 130, yw0 + wf - 500, xs[c] + 130, high + 160)
+    d.wire("m1", xs[0], high, x_rw, high, 320)
+    d.stack(xs[0], yc, "m1", "m3")
+    d.path("m3", [(0, Y_IR), (xs[0], Y_IR), (xs[0], yc)], 300)
+    d.stack(0, Y_IR, "m3", "m4")
+    d.wire("m3", -X_SS, Y_VS, x_rw, Y_VS, 300)
+    d.box("m3", x_rw - 245, Y_VS - 150, x_rw + 245, low)
+    d.stack(x_rw, low, "m1", "m3")
+    xt = xw - 1400
+    d.tap(xt - 205, yw0, xt + 205, yw0 + wf, "p")
+    d.box("m1", xt - 145, low - 160, xt + 145, yw0 + 500)
+    d.centred("via1", xt, low, 150)
+    d.wire("m2", xt, low, x_rw, low, 370)
+    # xmr: replica diode on nb, beside its tap; xcnb
+    wf, l, n = fingers(b["xmr"])
+    assert n == 1
+    xr, yr0 = 22000, Y_VS + 1000
+    ys = yr0 + wf + GAP
+    xs, gs = d.mos(xr, yr0, wf, l, 1, "n", {0: (Y_VS + 500, yr0), 1: (Y_NBT - 160, ys + 1500)},
+                   {0: (yr0 - 130, ys + 330)})
+    d.strap(gs[0], xs[1] + 250, ys, [xs[1]], [xs[1]])
+    d.centred("via1", xs[1], Y_NBT, 150)
+    xt = xr - 700
+    d.tap(xt - 205, yr0, xt + 205, yr0 + wf, "p")
+    d.box("m1", xt - 145, Y_VS, xs[0] + 130, Y_VS + 660)
+    d.stack(xt, Y_VS, "m1", "m3")
+    side = nm(b["xcnb"])
+    xc = 25000
+    d.mim(xc, Y_VS + 500, side, side, "")
+    d.wire("m3", X_SS, Y_VS, xc, Y_VS, 300)
+    yn = ys + 1500
+    d.wire("m1", xs[1], yn, xc - 1600, yn, 320)
+    d.stack(xc - 1600, yn, "m1", "m4")
+    d.wire("m4", xc - 1600, yn, xc + 500, yn, 500)
+    d.label("m2", "nb", 0, Y_NBT)
+    return Y_IR, Y_VS, ntap
 
 
 # ---------------------------------------------------------------------------
@@ -864,50 +1263,64 @@ def plot(cell, path):
 # Main
 # ---------------------------------------------------------------------------
 
+
 def draw():
     d = Drawing("core")
     wd, hd, gate_n, yw = quad(d, 1)
     _, _, gate_p, _ = quad(d, -1)
-    vlob_top, strips, _ = lo_caps(d, hd, (gate_p, gate_n))
+    vlob_top, strips, lo_top = lo_caps(d, hd, (gate_p, gate_n))
+    d.label("m2", "vlob", vlob_top[0], vlob_top[1])
     # quad buses
-    d.wire("m2", -(X_BD - 20500 + 700), D_P, X_BD - 20500 + 700, D_P, 370)
-    d.wire("m2", -(X_BD - 20500 - 700), D_N, X_BD - 20500 - 700, D_N, 370)
     for y, name in ((hd + 1000, "out_p"), (hd + 1600, "out_n")):
         d.wire("m2", -(XG + wd), y, XG + wd, y, 370)
         d.label("m2", name, XG + wd - 300, y)
-    d.label("m2", "d_p", 0, D_P)
-    d.label("m2", "d_n", 0, D_N)
+    for y, name in ((D_P, "d_p"), (D_N, "d_n")):
+        d.wire("m2", -22000, y, 22000, y, 370)
+        d.label("m2", name, 0, y)
     # gm down the axis
-    _, tail, yt, yb = pair(d)
-    tvss = tail_row(d, tail)[3]
-    _, x1, _, _, ntap, buses = pmos_rows(d, tvss - 500)
-    d.wire("m3", x1 + 1000, buses["a"]["a"], x1 + 1000, tail - 600, 300)
-    d.stack(x1 + 1000, tail - 600, "m2", "m3")
+    g_p, g_n, _ = pair(d)
+    well, y_vbl, y_btap, drains = bleeders(d)
+    bleed_diode(d, well, y_vbl)
+    degeneration(d)
+    rows = tail_rows(d)
+    d.label("m2", "tail", 0, Y_TAIL)
+    d.label("m1", "vss", 0, rows["tap"])
+    d.label("m2", "iref", -1290, rows["iref"])
+    x0, x1, ntap, buses = pmos_rows(d, rows["tap"] - 600, -5160)
+    # vbp from the tail row's xmpm down to the mirror
+    d.wire("m2", -5160, rows["vbp"], -2580, rows["vbp"], 370)
+    d.stack(-5160, rows["vbp"], "m2", "m3")
+    d.wire("m3", -5160, rows["vbp"], -5160, buses["a"]["a"], 300)
+    # vbl from the bleeders down past the tail row's xmbm
+    d.stack(X_BL, y_vbl, "m2", "m3")
+    d.wire("m2", X_BL, rows["vbl"], 2580, rows["vbl"], 370)
+    d.stack(X_BL, rows["vbl"], "m2", "m3")
+    # vg out to the gate bias resistors
     for sx in (-1, 1):
         d.wire("m2", sx * x1, buses["a"]["b"], sx * X_RG, buses["a"]["b"], 370)
-    d.wire("m3", 0, vlob_top[1], 0, buses["b"]["c"], 300)
-    y_tap = replica(d, buses["b"]["c"], buses["b"]["b"], buses["b"]["c"])
-    strip, cap_top = decaps(d, y_tap)
-    d.stack(-X_IREF, tail - 1200, "m2", "m4")
-    d.wire("m4", -X_IREF, tail - 1200, -X_IREF, cap_top - 400, 500)
-    d.wire("m4", -5000, cap_top - 400, -5000, buses["b"]["b"], 500)
-    d.stack(-5000, buses["b"]["b"], "m2", "m4")
-    d.wire("m4", 12500, cap_top - 400, 12500, buses["b"]["c"], 500)
-    d.stack(12500, buses["b"]["c"], "m2", "m4")
-    rf_caps(d, yt, yb, buses["a"]["b"])
-    # supplies and enable
-    for sx in (-1, 1):
-        d.wire("m4", sx * X_VSS, y_tap, sx * X_VSS, Y_VSS, 500)
-        d.stack(sx * X_VSS, y_tap, "m2", "m4")
-        d.stack(sx * X_VSS, Y_VSS, "m2", "m4")
-        d.wire("m2", sx * X_VSS, Y_VSS, sx * (X_BD + 800), Y_VSS, 370)
-        d.wire("m4", sx * X_VDD, ntap, sx * X_VDD, Y_VDD, 500)
-        d.stack(sx * X_VDD, Y_VDD, "m2", "m4")
-        d.wire("m2", sx * (XG + wd - 350), Y_VDD, sx * (X_BD + 500), Y_VDD, 370)
+    y_tap = replica(d, buses["b"]["c"], buses["b"]["b"])
+    rf_caps(d, g_p, g_n, buses["a"]["b"])
+    # long verticals down to the foot
+    y_feed = y_tap - 1500
+    foot = y_feed - 5500
+    d.wire("m3", 0, vlob_top[1], 0, y_feed, 300)
+    d.wire("m3", X_BL, y_vbl, X_BL, y_feed, 300)
+    d.wire("m3", x0 - 1000, buses["b"]["b"], x0 - 1000, y_feed, 300)
+    # drivers and their bias
+    y_iref, y_vss, y_vdd = drvbias(d)
+    for k, sx in enumerate((-1, 1)):
+        supplies = well_drive(d, sx, yw, wd)
+        bulkdrv(d, sx, strips[k], supplies)
+    d.wire("m2", -(X_BD - 1000), Y_NBT, X_BD - 1000, Y_NBT, 370)
     d.label("m4", "bulk_en", 0, Y_EN)
-    # bulk drivers
-    for sx, lo_end in ((-1, strips[0]), (1, strips[1])):
-        bulkdrv(d, sx, lo_end, yw, wd)
+    strap_a = rows["straps"][0]
+    d.path("m4", [(0, y_iref), (0, strap_a), (X_IREF, strap_a), (X_IREF, y_feed)], 500)
+    for sx in (-1, 1):
+        d.path("m4", [(sx * X_SS, y_vss), (sx * X_SS, Y_SJ), (sx * X_VSS, Y_SJ), (sx * X_VSS, y_feed)], 500)
+        d.path("m4", [(sx * X_SD, y_vdd), (sx * X_SD, Y_DJ), (sx * X_VDD, Y_DJ), (sx * X_VDD, ntap)], 500)
+    d.wire("m4", X_VDD, ntap, X_VDD, y_feed, 500)
+    decaps(d, foot, dict(vg=x0 - 1000, iref=X_IREF, y=y_feed))
+    d.flush()
     return d, wells(wd, hd)
 
 

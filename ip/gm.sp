@@ -61,15 +61,16 @@ xm1 d_p g_p s_p vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
 xm2 d_n g_n s_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 
-* degeneration, 34 ohm a side, three heads in parallel
+* degeneration, 34 ohm a side, three heads in parallel; L 0.51, since
+* Magic's poly.1a reads a 0.5 um body as 0.34 um between its heads
 * gm R near 0.6 flattens gm from -40 to 105 C to 1.23 from 1.39, so the
 * cold corners keep their RF current under the switches' 0.8 mA.
-xrd_p1 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrd_p2 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrd_p3 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrd_n1 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrd_n2 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrd_n3 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrd_p1 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrd_p2 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrd_p3 s_p tail vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrd_n1 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrd_n2 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrd_n3 s_n tail vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * bleeders, 0.8 mA a side, eight times the bleed diode
 * L 0.5 at gm/ID near 4: their channel noise is a fifth of the pair's.

@@ -26,14 +26,14 @@ import gdstk
 # pair (size, count) is that many like devices: the tail units, one side's
 # degeneration resistors, xrpd's series segments.
 GM = dict(xmref=(20, 1, 2), xmt=((20, 1, 2), 32), xmpm=(20, 1, 2), xmbm=(20, 1, 2),
-          pair=(80, 0.25, 16), xrd=((5.73, 0.5), 3), xmb=(64, 0.5, 4), xmbd=(8, 0.5, 1),
+          pair=(80, 0.25, 16), xrd=((5.73, 0.51), 3), xmb=(64, 0.5, 4), xmbd=(8, 0.5, 1),
           xmpd=(160, 1, 16), xmrg=(5, 0.25, 1), xrdr=(1.41, 1.13), xmrs=(36, 0.15, 4),
           xrh=(0.35, 1.64), xmrb=(5.3, 1, 1), xrg=(0.35, 28),
           xcin=40, xcvbn=20, xcvg=20, xcvl=20, xcvbl=20)
 QUAD = dict(switch=(96, 0.15, 12), xcl=44, xrl=(0.35, 30))
 BULKDRV = dict(xmn1=(15, 0.15, 3), xmp1=(25, 0.15, 5), xmn2=(20, 0.15, 4), xmp2=(40, 0.15, 8),
                xmne=(40, 0.15, 8), xmpk=(2, 0.15, 1),
-               xrn1=(0.35, 0.5), xrp1=(0.35, 1.37), xrn2=(0.35, 0.5), xrp2=(0.35, 1.1),
+               xrn1=(0.35, 0.51), xrp1=(0.35, 1.37), xrn2=(0.35, 0.51), xrp2=(0.35, 1.1),
                xren=(0.35, 52.71), xrw=(0.35, 23.35), xrpd=((0.35, 64.25), 4),
                xcn1=6.32, xcp1=3.96, xcn2=4.2, xcp2=3.2, xcen=20, xcout=13.3, xcpad=2.57)
 DRVBIAS = dict(xmw=(40, 1, 4), xrw=(0.35, 12), xpd=(40, 1, 8), xpm=(240, 1, 48),

@@ -51,12 +51,18 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests sizing
 
-# every configuration is run and the open items are printed whatever the
-# verdict; any SIGNOFF FAIL fails the target
+# every configuration is run, side by side so that the core's long well
+# bench overlaps the mixer's benches, and the open items are printed
+# whatever the verdict; any SIGNOFF FAIL fails the target
 signoff: layout seqvvp
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@rm -f build/signoff_*.status; status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	  [ "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

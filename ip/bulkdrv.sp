@@ -21,7 +21,7 @@
 xcn1  lo gn1 sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
 xcp1  lo gp1 sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
 
-* 1.47 kohm, nfet gate corner near 1.1 GHz; L 0.51 for Magic's poly.1a
+* 1.46 kohm, nfet gate corner near 1.1 GHz; L 0.51 for Magic's poly.1a
 xrn1  nb gn1 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 * 2.33 kohm, pfet gate corner near 1.2 GHz
 xrp1  o1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=1.37
@@ -39,7 +39,7 @@ xmp1  o1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5
 xcn2  o1 gn2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xcp2  o1 gp2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* 1.47 kohm and 2.06 kohm, gate corners near 2.2 and 1.3 GHz
+* 1.46 kohm and 2.06 kohm, gate corners near 2.2 and 1.3 GHz
 xrn2  nb gn2 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 xrp2  o2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 

@@ -36,7 +36,7 @@ bleeders               a half each side of the pair, fingers of 16/0.5 um, from 
                        both are common-centroid about the axis like the pair;
                        drains up to the buses, vbl strapped below; xmbd beyond the
                        right half in its n-well
-degeneration           each side's three 5.73/0.5 um resistors stacked under its own
+degeneration           each side's three 5.73/0.51 um resistors stacked under its own
                        half of the pair, s_p left and s_n right: outer heads up to
                        the source bus, inner heads down to the tail
 tail rows              the 32 tail units with xmref (R), xmpm (P) and xmbm (M), 20/1
@@ -171,17 +171,14 @@ resistor's own path.
 4 Checks
 ========
 
-``signoff run -j 3 signoff/core.toml`` on this drawing ends SIGNOFF FAIL,
-on the DRC alone, with the results of this table.
+``signoff run -j 2 signoff/core.toml`` on this drawing, with the ten
+resistors of section 6.4 at 0.51 um, ends SIGNOFF PASS, with the results
+of this table.
 
 ========  ==================================================================
 Check     Result
 ========  ==================================================================
-drc       no violation in the kit's KLayout deck; in Magic's rules ten, all
-          one rule, P+ poly.1a (xhrpoly width under 0.35 um) on the six
-          5.73/0.5 um degeneration resistors and the four 0.35/0.5 um xrn
-          resistors of the drivers, which no drawing of a 0.5 um body
-          passes (section 6.4)
+drc       no violation in the kit's KLayout deck or in Magic's rules
 lvs       Magic and netgen match the schematic's 124 devices and 12 ports
           (after parallel devices are merged, each xrpd string joined and
           shorted dummies dropped)
@@ -284,9 +281,9 @@ between the contacts of every resistor, seen by neither check. The change
 moves no check. A trial copy of the script with the ten resistors at L = 0.51 um
 (not committed) is clean in both decks, and LVS then fails on their L,
 0.51 against 0.5 um (``signoff run signoff/core.toml --only drc,lvs``).
-Not fixed: the lengths are the netlists' (ip/gm.sp, ip/bulkdrv.sp), which
-need L of 0.51 um or more, with W or the count moved to keep the
-resistance.
+Fixed in the netlists: the ten resistors are 0.51 um long, a body 2 %
+longer, which moves the degeneration and the drivers' gate-bias
+resistance by at most that, and both decks pass.
 
 6.5 Bleeders' n-well beside the deep n-wells
 --------------------------------------------

@@ -260,7 +260,7 @@ The kit's Magic technology extracts neither the p-well to deep n-well
 junction nor, outside a photodiode, the deep n-well to substrate junction.
 So the p-wells are ports of the core, and `wells` beside it in the mixer
 holds both junctions of each deep n-well at their drawn areas (p-well
-81.7 um2, deep n-well 128.0 um2 each) with the deep n-well's tie to vdd,
+152.3 um2, deep n-well 212.9 um2 each) with the deep n-well's tie to vdd,
 79 ohm from the drawn n-tap ring and the kit's sheet resistances. Without
 that tie the kit's deep n-well diode, whose series resistance scales to
 picoohms, would sit across the supply and stall every transient that starts

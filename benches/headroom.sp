@@ -23,8 +23,8 @@ egp  pg_p  0 xdut.xcore.g_p  0 1
 egn  pg_n  0 xdut.xcore.g_n  0 1
 edp  pd_p  0 xdut.xcore.d_p      0 1
 edn  pd_n  0 xdut.xcore.d_n      0 1
-esp  ps_p  0 xdut.xcore.xgm.s_p  0 1
-esn  ps_n  0 xdut.xcore.xgm.s_n  0 1
+esp  ps_p  0 xdut.xcore.s_p      0 1
+esn  ps_n  0 xdut.xcore.s_n      0 1
 evb  pvbn  0 iref                0 1
 
 * pair halves and one tail unit, sized as in gm

@@ -452,3 +452,184 @@ findings are listed in this table.
      - blocks the IF buffer deck
      - Fixed: the followers are 240 um in 24 fingers of 10 um.
      - ifbuf_twotone runs at every corner.
+
+7 Review of the noise change
+============================
+
+The plan's change for the noise figure (switches' current apart from the
+pair's) was read against the specification and the landed netlists, and
+ten cases were found. Their state in this design is listed in this table;
+the figures are from the signoff run of signoff/mixer.toml recorded in
+doc/runs/signoff_mixer.txt (core extracted) unless the row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - C1
+     - A pfet bleeder carrying much of a side's current adds channel noise
+       at LO+-IF that converts as the pair's does.
+     - NF
+     - Handled: bleeders 64/0.5 um near gm/ID 4, a class of the model's
+       noise budget: 0.044 of the output noise at ss_hot, a quarter of the
+       pair's part (Noise figure at the hot corners, note, section 2).
+     - model, noise split at every corner.
+   * - C2
+     - RF current divides between the switches and the capacitance at d_p,
+       d_n, which does not fall with the bleed.
+     - gain and NF at ss_hot
+     - Handled, bounded by the drawing: d_p and d_n carry 79 and 77 fF of
+       wiring (Drawn core layout, note); the model's share of RF current
+       that reaches the outputs is 0.91 at ss_hot (0.94 on the schematic), and gain_lo600 holds 6.47 dB there.
+     - gain_lo600 and nf_dsb at ss_hot, extracted.
+   * - C3
+     - The bleeder needs its own saturation room at 1.62 V, and a resistor
+       bleed drifts with supply and passives.
+     - headroom at the crossings
+     - Handled: the bleed is a pfet mirror, not a resistor; the switches
+       carry 0.76 to 0.81 mA a side over the four corners (power bench,
+       schematic: load current over the load branch). The headroom row
+       probes the pair and the tail; the bleeder's own room is not a row.
+     - headroom; power bench's branch currents.
+   * - C4
+     - More gain moves the self-test's 10 MHz read against its fixed
+       threshold.
+     - selftest margin at a crossing
+     - Handled: ith re-centred to 1.65 uA; the margin is 6.50 to 9.98 mV
+       at the four corners (limit 3.1 mV held) and the ten mismatch
+       samples at tt pass (8.0 mV or more).
+     - selftest, selftest_margin; make crossings.
+   * - C5
+     - Drivers biased at a set current carry more at ff and 1.98 V and
+       couple a larger swing.
+     - pwell_forward and power at ff
+     - Fixed: the drivers are biased from iref through drvbias (a Widlar
+       cell and a replica diode), not from the supply.
+     - pwell_forward at every corner and crossing; power.
+   * - C6
+     - A res_high_po bleed does not track the tail: less bleed at ss_hot,
+       more at ff_hot.
+     - NF at ss_hot; headroom
+     - Fixed: pfet mirror of iref, eight times a diode fed from an iref
+       unit; the switches' current moves 6 % over the corners (above); the
+       switch replica was rescaled to the quad's density; the self-test
+       passes at ss_cold.
+     - headroom; selftest; nf_dsb.
+   * - C7
+     - Drivers at a fixed current lose gm at the hot corner that needs the
+       swing.
+     - no NF gain from the wells at ss_hot
+     - Fixed: the Widlar bias raises the drivers' current with temperature
+       (Bulk driver bias over temperature, note); startup and stability
+       pass at every corner.
+     - well_swing; well_phase rows; startup; stability.
+   * - C8
+     - The model took the RF split at d_p as linear.
+     - IIP3 unseen by the model
+     - Fixed: the running quad's third-order term (Python model, note);
+       two-tone runs of the transistors at the four corners in ``make
+       iip3check``.
+     - iip3 (model); doc/runs/iip3_twotone.txt.
+   * - C9
+     - Frozen-phase .noise misses the indirect switch flicker through d_p's
+       capacitance.
+     - NF optimistic
+     - Fixed: the switches' flicker is weighted by the running quad's
+       gate-offset transfer (Python model, note); the model's flicker share
+       at ss_hot rose from 0.45 on the schematic to 0.51 extracted.
+     - nf_dsb; the model's test against the transient transfer.
+   * - C10
+     - The forward-bias budget's three terms grow with the bleed, the pair
+       current and the step-up.
+     - pwell_forward at a crossing
+     - Handled: the well swing was sized last with RF applied; the
+       wellbias bench runs with RF at -20 dBm in every case.
+     - pwell_forward at every corner and crossing with RF.
+
+8 Fresh review of the change as built
+=====================================
+
+The design departs from the plan's section 10 in two places: the pair is
+degenerated (34 ohm of res_high_po a side), which the plan does not name,
+and the drivers' bias follows temperature (review case C7) rather than
+holding a set current at 1.62 V and -40 C. One fresh reviewer read the
+specification, the plan's section 10, cases C1 to C10 and the netlists as
+built, without simulating, for faults between the parts. Its seven
+findings are listed in this table; its figures were hand estimates, and
+the state gives the runs made since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - D1
+     - The core was not yet redrawn at the new sizes, so every extracted
+       row ran on the former drawing, and the schematic's figures lacked
+       the extraction's cost (about 1.2 dB of NF at ss_hot by the record).
+     - every extracted row; NF; bulk step
+     - Fixed: the core redrawn (Drawn core layout, note), DRC clean in
+       both decks, LVS matched. The extraction cost 1.19 dB of NF at
+       ss_hot, as estimated, and the bulk step fell below its limit
+       (section 9 of this document).
+     - signoff/core.toml; every extracted row.
+   * - D2
+     - The bleed mirror's nfet and the bleeders sit at supply-set drain
+       voltages, so the bleed fraction would rise with vdd and the
+       switches' current fall 10 to 16 % at 1.98 V.
+     - IIP3 at 1.98 V
+     - Judged small: the switches carry 0.767 mA a side at tt, 0.764 at
+       ff_hot (1.98 V), 0.805 and 0.807 at ss_cold and ss_hot (1.62 V)
+       (power bench, schematic, load branch over the supply); the model's
+       IIP3 at ff_hot is -6.74 dBm.
+     - power bench's branches; iip3 at ff_hot.
+   * - D3
+     - The enable filter (43 ns) was sized for a faster well; with 0.36 pF
+       of coupling the park lift of the well could reach 0.23 to 0.26 V at
+       ff with high passives, 1.98 V and -40 C.
+     - pwell_forward at that crossing
+     - Covered: the wellbias bench toggles bulk_en in its cases with RF
+       applied, at every corner and at the crossings of ``make
+       crossings``.
+     - pwell_forward.
+   * - D4
+     - The planted fault pair_drawn_short patched the old pair; a 0.15 um
+       pair behind the degeneration may no longer pull the model's IIP3
+       under -10 dBm.
+     - the fault check
+     - Rewritten against the new size table (the pair at 80/0.15 um); its
+       outcome is in the sign-off run.
+     - faults of signoff/mixer.toml.
+   * - D5
+     - The follower's two-tone bench still drove 0.5 mA a side and scaled
+       an old gain by the load against a 1.2 kohm copy.
+     - ifbuf_sink_twotone
+     - Fixed: 0.8 mA a side, a copy of the present load, the tone set from
+       the ss_cold gain (9.6 dB) and the port-to-gate gain (6.45 dB) on the
+       schematic; vsink_min 0.243 V at ss_cold against 0.15 V.
+     - ifbuf_sink_twotone.
+   * - D6
+     - No power run of the design as built.
+     - power
+     - Fixed: 9.55 mW at tt on the extracted core (limit 10 mW), with the
+       split by branch in the datasheet.
+     - power.
+   * - D7
+     - All four nfet gate resistors of both drivers meet at nb, which
+       closes a loop through the first stage that the loop-gain bench does
+       not break.
+     - stability
+     - Open: no bench breaks the loop at nb. The reviewer's estimate of
+       its gain is 0.15 to 0.2; nb is held by xcnb and the replica diode.
+       Listed in the pending list.
+     - none yet.

@@ -13,7 +13,7 @@
 
 .subckt core rf_p rf_n lo_p lo_n out_p out_n iref bulk_en pw_p pw_n vdd vss
 
-xgm   rf_p rf_n d_p d_n g_p g_n tail vg iref vlob vdd vss gm
+xgm   rf_p rf_n d_p d_n g_p g_n s_p s_n tail vg iref vlob vdd vss gm
 xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vlob vdd vss quad
 
 * well drivers and their bias from iref

@@ -7,7 +7,7 @@
 * current is bled from vdd into d_p and d_n, so the switches carry 0.8 of
 * the pair's 1.6 mA a side and their flicker at the IF falls with it.
 
-.subckt gm rf_p rf_n d_p d_n g_p g_n tail vg iref vlob vdd vss
+.subckt gm rf_p rf_n d_p d_n g_p g_n s_p s_n tail vg iref vlob vdd vss
 
 * reference, 100 uA from the bench
 * W 20 L 1: saturated from 0.15 V, long for the mirror ratio

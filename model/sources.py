@@ -35,7 +35,7 @@ NAMES = tuple(name for name, _ in CLASSES)
 # nets of each role, as (block, net); block "" is the core's own net
 PAIR_GATES = (("", "g_p"), ("", "g_n"))
 PAIR_DRAINS = (("", "d_p"), ("", "d_n"))
-PAIR_SOURCES = (("xgm", "s_p"), ("xgm", "s_n"))
+PAIR_SOURCES = (("", "s_p"), ("", "s_n"))
 SWITCH_GATES = (("xquad", "lg_p"), ("xquad", "lg_n"))
 OUTPUTS = (("mixer", "out_p"), ("mixer", "out_n"))
 BIAS_NETS = (("", "tail"), ("", "vg"), ("", "vlob"), ("bench", "iref"))

@@ -399,7 +399,7 @@ NFET, PFET, RES = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_
 # exports
 CORE = """
 .subckt core rf_p rf_n lo_p lo_n out_p out_n iref bulk_en pw_p pw_n vdd vss
-xgm   rf_p rf_n d_p d_n g_p g_n tail vg iref vlob vbl vdd vss gm
+xgm   rf_p rf_n d_p d_n g_p g_n s_p s_n tail vg iref vlob vbl vdd vss gm
 xquad d_p d_n lo_p lo_n out_p out_n pw_p pw_n vlob vdd vss quad
 xbd_p lo_p pw_p d_p d_n bulk_en vdd vss bulkdrv
 xbd_n lo_n pw_n d_p d_n bulk_en vdd vss bulkdrv
@@ -434,7 +434,7 @@ def core_devices(core, block):
         f"{core}14": (RES, ["vdd", "xdut.xcore.d_n", "0"]),
         f"{core}15": (NFET, ["xdut.xcore.d_p", "lo_p", "0", "0"]),
         f"{core}16": (PFET, ["xdut.xcore.vbl", "xdut.xcore.vbl", "vdd", "vdd"]),
-        f"{core}17": (RES, [block("xgm", "s_p"), "xdut.xcore.tail", "0"]),
+        f"{core}17": (RES, ["xdut.xcore.s_p", "xdut.xcore.tail", "0"]),
     }
 
 

@@ -7,10 +7,20 @@ Noise figure at the hot corners, note
 
 The DSB noise figure at a 2 MHz IF is an estimate of the Python model
 (model bench), from .noise at 32 frozen LO phases of the whole mixer and
-one .noise of the port at 2.44 GHz, with the core extracted from its
-drawing. The specification allows at most 14 dB at the worst corner. The
-model gives, in the sign-off run recorded in doc/runs/signoff_mixer.txt
-(the model bench at each corner):
+one .noise of the port at 2.44 GHz, with the switches' flicker weighted by
+the gate-offset transfer of the running quad (Python model, note, case C9).
+The specification allows at most 14 dB at every corner; the noise-figure
+issue asked for 0.5 dB to spare. The model prints the output noise split by
+source class on every run, and the tables below are that print.
+
+The transconductor now carries 3.2 mA, half of it bled from vdd into d_p
+and d_n by pfet mirrors of iref, so the switches carry about 0.8 mA a side
+where they carried the whole 1.0 mA tail before; the pair is degenerated
+and the L-section steps the port up by about 6.2 dB where it gave 4.5 dB
+(Bleeding, degeneration and switch size, note). The figures of this design,
+core extracted, from the signoff run of signoff/mixer.toml recorded in
+doc/runs/signoff_mixer.txt (model bench at each corner), are listed in this
+table.
 
 .. list-table::
    :header-rows: 1
@@ -18,112 +28,280 @@ model gives, in the sign-off run recorded in doc/runs/signoff_mixer.txt
    * - Corner
      - NF (dB)
      - Gain, model (dB)
-     - IIP3 (dBm)
+     - IIP3, model (dBm)
+     - Port to gates (dB)
+     - Flicker corner (kHz)
    * - tt
-     - 13.63
-     - 9.18
-     - -6.95
+     - 12.08
+     - 7.62
+     - -6.80
+     - 6.12
+     - 3550
    * - ss_cold
-     - 11.92
-     - 11.23
-     - -8.13
+     - 11.09
+     - 9.03
+     - -6.94
+     - 6.24
+     - 4359
    * - ss_hot
-     - 16.24
-     - 7.90
-     - -8.66
+     - 14.26
+     - 6.39
+     - -7.81
+     - 6.20
+     - 2923
    * - ff_hot
-     - 16.23
-     - 6.18
-     - -6.39
+     - 13.04
+     - 5.90
+     - -6.74
+     - 6.01
+     - 2666
 
-2 Failure
-=========
+The row is met at tt, ss_cold and ff_hot and missed by 0.26 dB at ss_hot;
+no corner keeps the 0.5 dB aimed at but ss_cold and tt. The flicker corner
+(a stretch row of at most 200 kHz) is 2.7 to 4.4 MHz.
 
-The row fails at ss_hot and ff_hot. With the bulk drivers on 1.8 V devices
-(16.79 dB at ss_hot, 15.93 dB at ff_hot, one run of the model bench at each
-corner) the output noise at ss_hot split as follows: the switches' flicker 54 %, the pair's channel
-noise 25 %, the switches' white noise 12 %, the IF buffer and its loads
-9 %, and the 50 ohm source 2.1 %. Raising the frozen phases from 32 to 64
-moved the figure by 0.02 dB, so the split is not a sampling artefact.
+2 Budget before and after
+=========================
 
-The switches' flicker reaches the IF because a slow error on a switch moves
-both of its crossings the same way, which shifts the share of the period in
-which it conducts. Its weight grows with the tail current and falls with
-the LO slope at the crossing and the switch's gate area. The pair's channel
-noise is the kit's thermal noise of the 40/0.25 um devices, about 2.4 times
-4kT/gm at ss_hot.
+The output noise at ss_hot and ff_hot is split by source in these tables,
+as the model prints it: each class's share of the output noise and its
+part of the noise factor in units of the 50 ohm source's. Before is the
+landed design (pair 40/0.25 um on a 1.0 mA tail, no bleed, switches
+40/0.15 um, L-section 2.9 nH and 1.1 pF), after is this design; both with
+the present model and the core extracted from its drawing. Before comes
+from one run of the model bench at each corner on a copy of the tree at
+the landed design with the present model.
 
-3 Attempts
-==========
+The split at ss_hot is listed in this table.
 
-Four changes were run through the model bench at ss_hot on the schematic
-(signoff sim --schematic), against the unchanged schematic, which gives
-15.47 dB there. The switch replica of gm was scaled with the switches in
-A to C, so that vlob kept its current density.
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share before
+     - Factor before
+     - Share after
+     - Factor after
+   * - 50 ohm source
+     - 0.020
+     - 1.00
+     - 0.038
+     - 1.00
+   * - L-section loss
+     - 0.005
+     - 0.23
+     - 0.012
+     - 0.32
+   * - pair and degeneration
+     - 0.239
+     - 12.06
+     - 0.175
+     - 4.65
+   * - bleeders
+     - --
+     - --
+     - 0.044
+     - 1.17
+   * - switches, flicker
+     - 0.558
+     - 28.15
+     - 0.510
+     - 13.61
+   * - switches, white
+     - 0.095
+     - 4.81
+     - 0.096
+     - 2.56
+   * - wells and bulk drivers
+     - 0.002
+     - 0.09
+     - 0.001
+     - 0.03
+   * - loads and followers
+     - 0.081
+     - 4.10
+     - 0.124
+     - 3.30
+   * - gate bias, tail, other
+     - 0.001
+     - 0.03
+     - 0.001
+     - 0.03
+   * - NF (dB)
+     - 17.03
+     -
+     - 14.26
+     -
+
+The split at ff_hot is listed in this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share before
+     - Factor before
+     - Share after
+     - Factor after
+   * - 50 ohm source
+     - 0.020
+     - 1.00
+     - 0.050
+     - 1.00
+   * - L-section loss
+     - 0.005
+     - 0.23
+     - 0.016
+     - 0.32
+   * - pair and degeneration
+     - 0.222
+     - 11.05
+     - 0.201
+     - 4.04
+   * - bleeders
+     - --
+     - --
+     - 0.047
+     - 0.95
+   * - switches, flicker
+     - 0.587
+     - 29.25
+     - 0.472
+     - 9.50
+   * - switches, white
+     - 0.074
+     - 3.71
+     - 0.073
+     - 1.46
+   * - wells and bulk drivers
+     - 0.002
+     - 0.10
+     - 0.001
+     - 0.02
+   * - loads and followers
+     - 0.090
+     - 4.50
+     - 0.140
+     - 2.82
+   * - gate bias, tail, other
+     - 0.000
+     - 0.02
+     - 0.001
+     - 0.02
+   * - NF (dB)
+     - 16.98
+     -
+     - 13.04
+     -
+
+The switches' flicker fell from 28 to 14 source units at ss_hot: the
+switches carry 0.8 mA a side against 0.5, but the step-up is 1.7 dB
+higher and the switches are 2.4 times as wide, so each unit of their
+offset costs less at the port. The pair's part fell from 12 to 4.7 units:
+3.2 times the current, its channel noise read through the degeneration,
+and the same step-up. The bleeders add 1.2 units, a quarter of the pair's
+part (review case C1 expected a third). The 50 ohm source's own share
+doubled, which is the noise factor falling.
+
+The figure that each step of the sizing moved at ss_hot is listed in this
+table. Each is one run of the model bench at ss_hot on the schematic of
+the copy of the tree kept at that step; between rows the replicas, the
+loads and the drivers followed as the note on bleeding, degeneration and
+switch size tells. The rows marked earlier model ran before the model took
+its running-quad terms (Python model, note, cases C8 and C9). The last row
+is the drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - NF (dB)
+     - Model
+   * - the landed core, schematic
+     - 15.12
+     - earlier
+   * - 0.25 mA of each side's 0.5 mA bled
+     - 13.41
+     - earlier
+   * - tail 2.8 mA, pair and bleed scaled, L-section unchanged
+     - 13.39
+     - present
+   * - tail 3.2 mA, L-section 4.0 nH and 0.75 pF (step-up 6.6 dB)
+     - 11.81
+     - present
+   * - degeneration of 34 ohm a side
+     - 12.89
+     - present
+   * - switches 96/0.15 um, drivers' last nfet a finger wider
+     - 13.07
+     - present
+   * - the same, core drawn and extracted
+     - 14.26
+     - present
+
+The intercept that each step left is in the note on bleeding,
+degeneration and switch size: bleeding alone cost 3.8 dB of two-tone IIP3
+at tt, the degeneration gave it back. The extraction cost 1.19 dB at
+ss_hot: the model's gain fell 0.66 dB (6.39 against 7.05 dB), the port's
+step-up 0.22 dB (about 50 fF of each gate's wiring is not to its RF
+pin), and the
+switches' flicker share rose from 0.45 to 0.51 with the wiring on d_p and
+d_n (79 and 77 fF), which the running-quad transfer carries.
+
+3 Attempts on the remaining gap
+===============================
+
+Three changes were run at ss_hot on the schematic against the design with
+96 um switches before its drivers' last nfet grew (13.21 dB, IIP3 -6.62 dBm
+from the model): one run of the model bench each.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Switches
+     - Change
      - NF (dB)
-     - Gain, model (dB)
-     - Flicker share
-   * - none
-     - 40/0.15 um, 8 fingers
-     - 15.47
-     - 8.35
-     - 0.50
+     - IIP3, model (dBm)
+     - Kept
    * - A
-     - 80/0.15 um, 16 fingers
-     - 15.03
-     - 7.97
-     - 0.39
+     - switches 128/0.15 um
+     - 12.80
+     - not run; about 3 dB lower at the cold corners
+     - no: the bulk step at tt fell to 0.82 dB against the specification's
+       1.0 dB (bulkgain)
    * - B
-     - 40/0.30 um, 8 fingers
-     - 16.46
-     - 6.66
-     - 0.46
+     - L-section 4.4 nH and 0.6 pF (step-up 6.80 dB)
+     - 12.80
+     - -8.00
+     - no
    * - C
-     - 80/0.30 um, 16 fingers
-     - 16.15
-     - 6.70
-     - 0.35
-   * - D
-     - the core at twice its width
-     - 13.64
-     - 7.74
-     - 0.50
+     - L-section 4.8 nH and 0.55 pF (step-up 7.21 dB)
+     - 12.42
+     - -10.02
+     - no: misses IIP3
 
-Larger switches cut the flicker, but their gate load and slower crossings
-cost gain, which raises every other source referred to the input. None of
-A, B and C reaches 14 dB.
-
-Attempt D scaled the core to twice its width at twice the current: pair
-80/0.25 um on a 2 mA tail, switches 80/0.15 um, both bulk drivers and
-their capacitors doubled and their resistors halved, the loads halved and
-the IF filter's capacitors doubled, the wells' junctions doubled. It gave
-13.64 dB on the schematic, where the unchanged core gives 15.47 dB and its
-extraction 16.79 dB, so about 14.9 dB is to be expected once drawn. Its
-IIP3 fell to -13.0 dBm (the quad's own term, -12.1 dBm), against
--9.15 dBm for the unchanged schematic in a run of the same model. None of
-the four was kept.
+Each takes 0.4 to 0.8 dB off the schematic's figure, about what the
+extraction adds. B and C trade the intercept at three to four times the
+decibels that they take off the noise figure, against the 1 dB to spare
+that the intercept needs on the model and on the transistors at ss_hot.
 
 4 Analysis
 ==========
 
-In the split of section 2 the pair alone puts 12 times the source's noise
-at the output at ss_hot,
-so the noise figure can reach 14 dB only if everything else stays within
-another 13 times, while the switches' flicker alone is 25 times. A higher
-voltage gain from the port to the gates would lower every device's share,
-but it lowers IIP3 by the same number of decibels. NF less IIP3 is
-16.2 + 8.7 = 24.9 dB at ss_hot, against the 24 dB that the two limits
-together allow, so no choice of the L-section, which serves every corner,
-meets both. Attempt D shows
-that scaling the core does not close the gap either: its noise figure
-falls by 1.8 dB and its IIP3 by 3.9 dB. Meeting the row
-needs a transconductor with less channel noise for its linearity (more
-current, or degeneration with a larger gm) and a quad whose flicker is cut
-by about 10 dB at the 2 MHz IF, which is a change of the architecture and
-of every corner that it closes. The row stays pending with its figures.
+At ss_hot the noise factor is 26.7, of which 13.6 is the switches'
+flicker. Meeting 14 dB needs 25.1, and 13.5 dB needs 22.4: 1.6 and 4.3
+units off. A higher step-up scales down every part but the source's and
+the L-section's: 0.8 dB more would reach 13.5 dB, and attempts B and C
+show that it costs the intercept more than the 1.2 dB that the model
+keeps above -9 dBm at ss_hot. Halving the switches' flicker would reach
+13.0 dB; the flicker goes as the square of the switches' current over
+their gate area, so it needs the switches at 0.57 mA a side (bleed 0.65,
+which the intercept, bounded by the switches' current, does not allow) or
+twice their gate area (attempt A's width already costs the bulk step at
+tt, and a longer gate slows the crossings). NF less IIP3 at ss_hot is
+14.26 + 7.81 = 22.1 dB on the model, where it was 26.0 dB before, against
+the 24 dB that the two limits allow and the 22.5 dB that their margins
+allow, so the box is no longer empty; the step-up is not the knob that
+reaches it, because it moves the intercept by more than it moves the
+noise. The row stays in the pending list at its best figure, 14.26 dB at
+ss_hot, with the flicker corner, 2.9 MHz there.

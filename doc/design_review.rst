@@ -607,8 +607,12 @@ the state gives the runs made since.
        pair behind the degeneration may no longer pull the model's IIP3
        under -10 dBm.
      - the fault check
-     - Rewritten against the new size table (the pair at 80/0.15 um); its
-       outcome is in the sign-off run.
+     - Wrong for this design: the patch, rewritten against the new size
+       table (the pair at 80/0.15 um), still pulls the model's IIP3 at
+       ss_hot to -11.02 dBm (one run of the model bench on the patched
+       copy, extracted), against -7.81 dBm unpatched: the pair's gm rises
+       from 7.06 to 8.27 mS, and with it the RF current that the
+       switches' fixed current must carry.
      - faults of signoff/mixer.toml.
    * - D5
      - The follower's two-tone bench still drove 0.5 mA a side and scaled

@@ -580,8 +580,9 @@ the state gives the runs made since.
      - every extracted row; NF; bulk step
      - Fixed: the core redrawn (Drawn core layout, note), DRC clean in
        both decks, LVS matched. The extraction cost 1.19 dB of NF at
-       ss_hot, as estimated, and the bulk step fell below its limit
-       (section 9 of this document).
+       ss_hot, as estimated; the bulk step fell below its limit and the
+       well's lag over its limits, which the drivers' coupling and bias
+       then restored (Bulk step on the drawn core, note).
      - signoff/core.toml; every extracted row.
    * - D2
      - The bleed mirror's nfet and the bleeders sit at supply-set drain

@@ -28,12 +28,16 @@ this table.
 ========  ===============================  ============
 Instance  Device and size                  Finger
 ========  ===============================  ============
-xmn1      nfet_01v8 10/0.15 um, nf 2       5 um
-xmp1      pfet_01v8 14/0.15 um, nf 2       7 um
-xmn2      nfet_01v8 12/0.15 um, nf 2       6 um
-xmp2      pfet_01v8 17/0.15 um, nf 3       5.67 um
-xmne      nfet_01v8 24/0.15 um, nf 4       6 um
+xmn1      nfet_01v8 15/0.15 um, nf 3       5 um
+xmp1      pfet_01v8 25/0.15 um, nf 5       5 um
+xmn2      nfet_01v8 20/0.15 um, nf 4       5 um
+xmp2      pfet_01v8 40/0.15 um, nf 8       5 um
+xmne      nfet_01v8 40/0.15 um, nf 8       5 um
 ========  ===============================  ============
+
+These are the split-gate drivers' devices (Bulk drivers on the
+specification's devices, note); the first sizes, whose failure this note
+records, were 10/0.15 and 12/0.15 um nfets in 5 and 6 um fingers.
 
 The park pull-up xmpk is a pfet_01v8 of one 2 um finger, as before. No run
 of the driver stopped on a bin at the four corners of the specification

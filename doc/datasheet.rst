@@ -405,10 +405,11 @@ is an estimate from .noise at frozen LO phases.
 .. include:: performance.rst
 
 The rows not met are listed in the project's pending list with their
-reasons. The noise figure misses its limit at ss_hot and ff_hot, where the
-switches' flicker at the 2 MHz IF and the pair's channel noise dominate
-the output noise; four changes of the core were tried without meeting it
-together with IIP3.
+reasons. The noise figure misses its limit at ss_hot alone, where the
+switches' flicker at the 2 MHz IF is half of the output noise; the bled
+transconductor took 2.8 dB off it there, and the three changes tried on
+the remaining gap each cost IIP3 or the bulk step (Noise figure at the hot
+corners, note).
 
 4.2 Power
 ---------
@@ -711,6 +712,13 @@ table.
    * - Noise runs at 32 frozen LO phases at 2 MHz
      - white and flicker noise of every device at the IF, with the signs of
        the largest flicker transfers from AC injection
+   * - Running-quad transients at two RF levels
+     - the third-order term of the quad's conversion as it commutates, where
+       the RF current divides between the switches and the capacitance at
+       d_p, d_n
+   * - Running-quad transients with a small DC step on one switch gate
+     - each switch's gate-offset transfer to the IF, which weights the
+       switches' flicker (the direct term and the charge on d_p, d_n)
    * - Zero-IF transient of the whole mixer
      - the transistors' gain at the same corner, for the model_gain row
 
@@ -723,7 +731,12 @@ The noise figure is an estimate. ngspice has no periodic noise analysis,
 so the model runs a stationary noise analysis of the circuit frozen at each
 of 32 LO phases. White noise is folded as the average of its output over
 the phases. Flicker noise is taken through the average of its signed
-transfer. The wells are frozen with the rest of the phase.
+transfer, scaled for the switches by their running gate-offset transfer
+against the frozen one. The wells are frozen with the rest of the phase.
+Each run prints the output noise split by source class (the 50 ohm
+source, the L-section's loss, the pair and its degeneration, the
+bleeders, the switches' flicker and white noise, the wells and drivers,
+the loads and followers), as the noise-figure note tabulates it.
 
 7 Sequencer implementation
 ==========================

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from model.netlist import logical_lines
+
 IP = Path(__file__).resolve().parents[1] / "ip"
 
 # the specification's devices and the kit's junction models
@@ -14,21 +16,10 @@ ALLOWED = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po|cap_mim_m3
                      r"|model__parasitic__diode_[a-z0-9]+)")
 
 
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
-
 def instance_models(text):
     """{model: [instance]} of every subcircuit instance in a netlist."""
     found = {}
-    for line in logical_lines(text):
+    for line in (line.strip() for line in logical_lines(text)):
         words = [word for word in line.split() if "=" not in word]
         if words[0][0].lower() != "x" or len(words) < 3:
             continue
@@ -38,7 +29,7 @@ def instance_models(text):
 
 def defined(text):
     """Names of the subcircuits that a netlist defines."""
-    return {line.split()[1].lower() for line in logical_lines(text) if line.lower().startswith(".subckt")}
+    return {line.split()[1].lower() for line in logical_lines(text) if line.lower().lstrip().startswith(".subckt")}
 
 
 def outside_set(texts):

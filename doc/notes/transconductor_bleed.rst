@@ -110,3 +110,27 @@ worst, and less at the cold ones, where the switches' current bounds IIP3,
 was tried only as a bias cell: iref into an nfet diode in parallel with a
 res_high_po gave 1.06 to 1.24 times the cold current at ss_hot, and the
 resistor corner moved it by as much. It was not used.
+
+Pair margin at the low-resistance hot crossings
+-----------------------------------------------
+
+The headroom row holds 66.8 mV or more at the four corners on the
+extracted core, but at the crossings the pair's margin over the LO cycle
+is 39.7 mV at ss with low passives, 1.62 V and 105 C, and 45.8 mV at ff
+with low passives, 1.62 V and 105 C, against its 50 mV (``signoff sim
+benches/design.toml headroom --corner`` at the five crossings, core
+extracted, before the drivers' last change, which leaves the pair's bias
+alone). The landed core kept 70.8 mV at the first of them.
+
+Cause: the replica sets the switch-gate bias vlob above the pair's gate
+bias by xrh's drop, a fixed mirror current through a res_high_po, so the
+drop falls with the resistor corner at low passives, while the
+degeneration's drop that the pair's sources sit on falls only with its
+own share. At the high-resistance corners the same drop is what the
+switches' drain room can spare (the xrh of 3.0 kohm above).
+
+Not fixed: a longer xrh was the one attempt, and it put the switches in
+triode at ss_hot. The drop would have to come from a current that scales
+as one over the resistor, or from a device whose drop tracks the pair's
+saturation voltage. The crossing stays in the pending list with its
+figure.

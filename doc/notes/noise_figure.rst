@@ -32,33 +32,33 @@ table.
      - Port to gates (dB)
      - Flicker corner (kHz)
    * - tt
-     - 12.08
-     - 7.62
-     - -6.80
+     - 12.17
+     - 7.58
+     - -7.32
      - 6.12
-     - 3550
+     - 3647
    * - ss_cold
-     - 11.09
-     - 9.03
-     - -6.94
+     - 11.08
+     - 9.04
+     - -6.62
      - 6.24
-     - 4359
+     - 4366
    * - ss_hot
      - 14.26
-     - 6.39
-     - -7.81
+     - 6.40
+     - -8.41
      - 6.20
-     - 2923
+     - 2928
    * - ff_hot
-     - 13.04
-     - 5.90
-     - -6.74
+     - 13.33
+     - 5.72
+     - -7.20
      - 6.01
-     - 2666
+     - 2889
 
-The row is met at tt, ss_cold and ff_hot and missed by 0.26 dB at ss_hot;
-no corner keeps the 0.5 dB aimed at but ss_cold and tt. The flicker corner
-(a stretch row of at most 200 kHz) is 2.7 to 4.4 MHz.
+The row is met at tt, ss_cold and ff_hot, each with more than the 0.5 dB
+aimed to spare (0.67 dB at ff_hot), and missed by 0.26 dB at ss_hot. The
+flicker corner (a stretch row of at most 200 kHz) is 2.9 to 4.4 MHz.
 
 2 Budget before and after
 =========================
@@ -95,7 +95,7 @@ The split at ss_hot is listed in this table.
    * - pair and degeneration
      - 0.239
      - 12.06
-     - 0.175
+     - 0.174
      - 4.65
    * - bleeders
      - --
@@ -105,8 +105,8 @@ The split at ss_hot is listed in this table.
    * - switches, flicker
      - 0.558
      - 28.15
-     - 0.510
-     - 13.61
+     - 0.511
+     - 13.62
    * - switches, white
      - 0.095
      - 4.81
@@ -121,7 +121,7 @@ The split at ss_hot is listed in this table.
      - 0.081
      - 4.10
      - 0.124
-     - 3.30
+     - 3.29
    * - gate bias, tail, other
      - 0.001
      - 0.03
@@ -146,33 +146,33 @@ The split at ff_hot is listed in this table.
    * - 50 ohm source
      - 0.020
      - 1.00
-     - 0.050
+     - 0.046
      - 1.00
    * - L-section loss
      - 0.005
      - 0.23
-     - 0.016
+     - 0.015
      - 0.32
    * - pair and degeneration
      - 0.222
      - 11.05
-     - 0.201
+     - 0.188
      - 4.04
    * - bleeders
      - --
      - --
-     - 0.047
+     - 0.044
      - 0.95
    * - switches, flicker
      - 0.587
      - 29.25
-     - 0.472
-     - 9.50
+     - 0.494
+     - 10.65
    * - switches, white
      - 0.074
      - 3.71
-     - 0.073
-     - 1.46
+     - 0.075
+     - 1.61
    * - wells and bulk drivers
      - 0.002
      - 0.10
@@ -181,8 +181,8 @@ The split at ff_hot is listed in this table.
    * - loads and followers
      - 0.090
      - 4.50
-     - 0.140
-     - 2.82
+     - 0.136
+     - 2.93
    * - gate bias, tail, other
      - 0.000
      - 0.02
@@ -191,7 +191,7 @@ The split at ff_hot is listed in this table.
    * - NF (dB)
      - 16.98
      -
-     - 13.04
+     - 13.33
      -
 
 The switches' flicker fell from 28 to 14 source units at ss_hot: the
@@ -242,7 +242,7 @@ is the drawing.
 The intercept that each step left is in the note on bleeding,
 degeneration and switch size: bleeding alone cost 3.8 dB of two-tone IIP3
 at tt, the degeneration gave it back. The extraction cost 1.19 dB at
-ss_hot: the model's gain fell 0.66 dB (6.39 against 7.05 dB), the port's
+ss_hot: the model's gain fell 0.65 dB (6.40 against 7.05 dB), the port's
 step-up 0.22 dB (about 50 fF of each gate's wiring is not to its RF
 pin), and the
 switches' flicker share rose from 0.45 to 0.51 with the wiring on d_p and
@@ -292,16 +292,17 @@ At ss_hot the noise factor is 26.7, of which 13.6 is the switches'
 flicker. Meeting 14 dB needs 25.1, and 13.5 dB needs 22.4: 1.6 and 4.3
 units off. A higher step-up scales down every part but the source's and
 the L-section's: 0.8 dB more would reach 13.5 dB, and attempts B and C
-show that it costs the intercept more than the 1.2 dB that the model
-keeps above -9 dBm at ss_hot. Halving the switches' flicker would reach
+show that it costs the intercept more than the model keeps above
+-10 dBm at ss_hot (-8.41 dBm there; the transistors' two-tone run gives
+-7.78 dBm). Halving the switches' flicker would reach
 13.0 dB; the flicker goes as the square of the switches' current over
 their gate area, so it needs the switches at 0.57 mA a side (bleed 0.65,
 which the intercept, bounded by the switches' current, does not allow) or
 twice their gate area (attempt A's width already costs the bulk step at
 tt, and a longer gate slows the crossings). NF less IIP3 at ss_hot is
-14.26 + 7.81 = 22.1 dB on the model, where it was 26.0 dB before, against
+14.26 + 8.41 = 22.7 dB on the model (22.0 dB with the transistors'
+intercept), where it was 26.0 dB before, against
 the 24 dB that the two limits allow and the 22.5 dB that their margins
-allow, so the box is no longer empty; the step-up is not the knob that
-reaches it, because it moves the intercept by more than it moves the
-noise. The row stays in the pending list at its best figure, 14.26 dB at
+allow; the step-up is not the knob that closes the rest, because it
+moves the intercept by more than it moves the noise. The row stays in the pending list at its best figure, 14.26 dB at
 ss_hot, with the flicker corner, 2.9 MHz there.

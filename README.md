@@ -108,7 +108,7 @@ docgen/results_table.py, as is the datasheet's table).
 | well_swing | mV | 83.77 | 129.4 | 129.4 | at least 50 | transistors, core extracted | met |
 <!-- results:end -->
 
-The noise figure misses its limit at ss_hot alone, by @NFMISS@ dB, where the
+The noise figure misses its limit at ss_hot alone, by 0.26 dB, where the
 switches' flicker at the 2 MHz IF is half of the output noise; the budget
 before and after the bled transconductor and three recorded attempts are
 in doc/notes/noise_figure.rst. The bulk drivers use only the

@@ -469,17 +469,18 @@ at each corner are shown in this figure.
 4.4 Crossings
 -------------
 
-The crossings of process, passives, supply and temperature were run once
+The crossings of process, passives, supply and temperature were run
 outside the sign-off, with the core extracted. The model's worst figures
-at the crossings are listed in this table, from ``make model-crossings``
-(recorded in doc/runs/model_crossings.txt).
+at the crossings, from ``make model-crossings`` (recorded in
+doc/runs/model_crossings.txt), are those of the landed core; the model was
+not rerun at the crossings on this design. They are listed in this table.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 20 50
 
    * - Row
-     - Worst
+     - Worst, landed core
      - Crossing
    * - iip3
      - -8.66 dBm
@@ -491,44 +492,57 @@ at the crossings are listed in this table, from ``make model-crossings``
      - 17.07 dB
      - ss, low passives, 1.62 V, 105 C
 
-The transistor rows at the crossings are recorded in doc/runs/crossings.txt
-(``make crossings``), with the self-test driven by the sequencer. Their
-worst figures are listed in this table.
+The transistor rows at the crossings come from ``signoff sim
+benches/design.toml`` with each block's shortest bench. On this design
+headroom, ifbuf_twotone and envdet_block ran at all five crossings, and
+wellbias, gain, selftest and bulkgain at the crossing where each was worst
+before; stability and startup keep the landed core's figures
+(doc/runs/crossings.txt). The worst figures are listed in this table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 20 40 10
 
    * - Row
      - Worst
      - Crossing
+     - Design
    * - gain_lo600
-     - 5.20 dB (6 aimed)
+     - 4.65 dB (5 limit)
      - ff, low passives, 1.62 V, 105 C
+     - this
    * - pwell_forward
-     - 0.239 V
+     - 0.178 V
      - ff, high passives, 1.98 V, -40 C
+     - this
    * - headroom
-     - 70.8 mV
+     - 39.7 mV (50 limit)
      - ss, low passives, 1.62 V, 105 C
+     - this
+   * - selftest_margin
+     - 5.62 mV
+     - ss, low passives, 1.62 V, -40 C
+     - this
+   * - well_swing
+     - 53.3 mV
+     - ss, low passives, 1.62 V, -40 C
+     - this
+   * - ifbuf_sink_twotone
+     - 0.380 V
+     - ss, low passives, 1.62 V, -40 C
+     - this
    * - stability
      - 63.8 deg
      - ss, low passives, 1.62 V, -40 C
+     - landed
    * - startup
      - 829 ns
      - ff, high passives, 1.62 V, 105 C
-   * - selftest_margin
-     - 2.92 mV (3.1 held at the corners)
-     - ss, low passives, 1.62 V, -40 C
-   * - well_swing
-     - 52.9 mV
-     - ss, low passives, 1.62 V, -40 C
-   * - ifbuf_sink_twotone
-     - 0.330 V
-     - ff, high passives, 1.62 V, 105 C
+     - landed
 
-selftest, selftest_lo_stuck and selftest_lost_tone pass at all five
-crossings. The two misses against the aims stand in the pending list.
+The two misses, gain at the low-passive hot crossing and the pair's
+headroom at the low-passive hot crossings, stand in the pending list with
+their causes.
 
 5 Self-test procedure
 =====================

@@ -486,7 +486,8 @@ run.
      - gain and NF at ss_hot
      - Handled, bounded by the drawing: d_p and d_n carry 79 and 77 fF of
        wiring (Drawn core layout, note); the model's share of RF current
-       that reaches the outputs is 0.91 at ss_hot (0.94 on the schematic), and gain_lo600 holds 6.47 dB there.
+       that reaches the outputs is 0.91 at ss_hot (0.94 on the
+       schematic), and gain_lo600 holds 6.48 dB there.
      - gain_lo600 and nf_dsb at ss_hot, extracted.
    * - C3
      - The bleeder needs its own saturation room at 1.62 V, and a resistor
@@ -501,9 +502,11 @@ run.
      - More gain moves the self-test's 10 MHz read against its fixed
        threshold.
      - selftest margin at a crossing
-     - Handled: ith re-centred to 1.65 uA; the margin is 6.50 to 9.98 mV
-       at the four corners (limit 3.1 mV held) and the ten mismatch
-       samples at tt pass (8.0 mV or more).
+     - Handled: ith re-centred to 1.65 uA; the margin is 6.50 to 9.97 mV
+       at the four corners (limit 3.1 mV held), the ten mismatch
+       samples at tt pass (8.5 mV or more), and the margin is 5.62 mV at
+       ss with low passives, 1.62 V and -40 C, where the landed core
+       missed.
      - selftest, selftest_margin; make crossings.
    * - C5
      - Drivers biased at a set current carry more at ff and 1.98 V and
@@ -592,7 +595,7 @@ the state gives the runs made since.
      - Judged small: the switches carry 0.767 mA a side at tt, 0.764 at
        ff_hot (1.98 V), 0.805 and 0.807 at ss_cold and ss_hot (1.62 V)
        (power bench, schematic, load branch over the supply); the model's
-       IIP3 at ff_hot is -6.74 dBm.
+       IIP3 at ff_hot is -7.20 dBm and the two-tone run's -6.73 dBm.
      - power bench's branches; iip3 at ff_hot.
    * - D3
      - The enable filter (43 ns) was sized for a faster well; with 0.36 pF
@@ -600,8 +603,9 @@ the state gives the runs made since.
        ff with high passives, 1.98 V and -40 C.
      - pwell_forward at that crossing
      - Covered: the wellbias bench toggles bulk_en in its cases with RF
-       applied, at every corner and at the crossings of ``make
-       crossings``.
+       applied; the peak is 0.192 V at tt, 0.119 V at ff_hot and 0.178 V
+       at ff with high passives, 1.98 V and -40 C, under the 0.25 V
+       budget.
      - pwell_forward.
    * - D4
      - The planted fault pair_drawn_short patched the old pair; a 0.15 um
@@ -611,7 +615,8 @@ the state gives the runs made since.
      - Wrong for this design: the patch, rewritten against the new size
        table (the pair at 80/0.15 um), still pulls the model's IIP3 at
        ss_hot to -11.02 dBm (one run of the model bench on the patched
-       copy, extracted), against -7.81 dBm unpatched: the pair's gm rises
+       copy, extracted), against -7.81 dBm for the same drawing unpatched,
+       before the drivers' last change: the pair's gm rises
        from 7.06 to 8.27 mS, and with it the RF current that the
        switches' fixed current must carry.
      - faults of signoff/mixer.toml.
@@ -626,7 +631,7 @@ the state gives the runs made since.
    * - D6
      - No power run of the design as built.
      - power
-     - Fixed: 9.55 mW at tt on the extracted core (limit 10 mW), with the
+     - Fixed: 9.77 mW at tt on the extracted core (limit 10 mW), with the
        split by branch in the datasheet.
      - power.
    * - D7

@@ -117,10 +117,10 @@ by their bias (doc/notes/bulkdrv_split_gate.rst, doc/notes/bulkdrv_bias.rst).
 
 The drawn core is signed off by `signoff run signoff/core.toml`: DRC clean
 in the kit's KLayout deck and Magic's rules, LVS matched (Magic and
-netgen), capacitance extracted (1,378 fF of wiring), area 150.2 x 127.4 um
-(19,134 um2), and the peak p-well forward voltage of the core alone, driven
-by the LO and loaded by the ifbuf schematic, at 0.125, 0.094, 0.090 and
-0.108 V at tt, ss_cold, ss_hot and ff_hot (limit 0.3 V). The planted faults
+netgen), capacitance extracted (2,389 fF of wiring), area 150.9 x 223.7 um
+(33,748 um2), and the peak p-well forward voltage of the core alone, driven
+by the LO and loaded by the ifbuf schematic, 0.058 to 0.072 V over tt,
+ss_cold, ss_hot and ff_hot (limit 0.3 V). The planted faults
 are caught in the same runs: `envdet_short_rth` (the threshold resistor
 entered a tenth of its length) fails the selftest row, `seq_reset_bulk_en`
 (the sequencer's reset no longer hands bulk_en back) fails seq_bench,
@@ -129,25 +129,28 @@ model's iip3 at ss_hot, and
 `pwell_taps_joined` (the two p-well tap bars drawn to meet on the axis)
 fails LVS.
 
-The crossings were run once outside CI with each block's shortest bench
-(`make crossings`, recorded in doc/runs/crossings.txt, extracted core, the
-self-test driven by the sequencer).
-Their worst figures are listed in this table; the two misses stand in
+The crossings were run outside CI with each block's shortest bench
+(`signoff sim benches/design.toml`, extracted core). For the bled
+transconductor, headroom, ifbuf_twotone and envdet_block ran at all five
+crossings and wellbias, gain, selftest and bulkgain at the crossing where
+each was worst for the landed core; the rest keep the landed core's
+figures in doc/runs/crossings.txt, which this design has not rerun. The
+worst figures are listed in this table; the misses stand in
 `signoff/pending`.
 
-| Row | Worst | Crossing |
-|---|---|---|
-| gain_lo600 (dB) | 5.20 (6 aimed) | ff, low passives, 1.62 V, 105 C |
-| pwell_forward (V) | 0.239 | ff, high passives, 1.98 V, -40 C |
-| headroom (mV) | 70.8 | ss, low passives, 1.62 V, 105 C |
-| stability (deg) | 63.8 | ss, low passives, 1.62 V, -40 C |
-| startup (ns) | 829 | ff, high passives, 1.62 V, 105 C |
-| selftest_margin (mV) | 2.92 (3.1 held) | ss, low passives, 1.62 V, -40 C |
-| well_swing (mV) | 52.9 | ss, low passives, 1.62 V, -40 C |
-| ifbuf_sink_twotone (V) | 0.330 | ff, high passives, 1.62 V, 105 C |
-| model iip3 (dBm) | see doc/runs/model_crossings.txt | `make model-crossings` |
+| Row | Worst | Crossing | Run |
+|---|---|---|---|
+| gain_lo600 (dB) | 4.65 (5 limit, 6 aimed) | ff, low passives, 1.62 V, 105 C | this design |
+| pwell_forward (V) | 0.178 | ff, high passives, 1.98 V, -40 C | this design |
+| headroom (mV) | 39.7 (50 limit) | ss, low passives, 1.62 V, 105 C | this design |
+| selftest_margin (mV) | 5.62 | ss, low passives, 1.62 V, -40 C | this design |
+| well_swing (mV) | 53.3 | ss, low passives, 1.62 V, -40 C | this design |
+| ifbuf_sink_twotone (V) | 0.380 | ss, low passives, 1.62 V, -40 C | this design |
+| stability (deg) | 63.8 | ss, low passives, 1.62 V, -40 C | landed core |
+| startup (ns) | 829 | ff, high passives, 1.62 V, 105 C | landed core |
+| model iip3 (dBm) | see doc/runs/model_crossings.txt | `make model-crossings` | landed core |
 
-selftest, selftest_lo_stuck and selftest_lost_tone pass at all five.
+selftest passes at the crossing that was rerun; selftest_lo_stuck and selftest_lost_tone were not rerun there.
 
 The self-test transients at tt are plotted below, from `make plots` (the
 selftest deck, extracted core), driven by selftest_seq itself in Icarus

@@ -847,6 +847,10 @@ These are not measured, or not run, on this IP.
 - The LO port's return loss and input impedance.
 - ESD. The IP has no pads or protection.
 - An I/Q pair. The IP is one mixer, and the matching of two is not run.
+- The model at the crossings, and stability, startup and most of the
+  crossing runs, on this design (section 4.4).
+- A loop through the drivers' shared bias nb, which the loop-gain bench
+  does not break (design review D7).
 - The IF buffer, detector and comparator as drawn. Their figures are from
   their schematics, and the followers' deep n-well ties are estimates.
 - A moving LO common mode. The benches hold it static, and the slew limit

@@ -17,12 +17,16 @@
 * ---------------------------------------------------------------------------
 * Stage 1
 * ---------------------------------------------------------------------------
-* 84 fF and 34 fF, about eight and one and a half times the gates
-xcn1  lo gn1 sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+* 0.17 pF and 34 fF
+* xcn1 holds the nfet gate's share of the stage input against the drawn
+* wiring on gn1, about 10 fF, and the lower xrn1 below.
+xcn1  lo gn1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcp1  lo gp1 sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
 
-* 1.47 kohm, nfet gate corner near 1.1 GHz; L 0.51 for Magic's poly.1a
-xrn1  nb gn1 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+* about 0.37 kohm, nfet gate corner near 1.5 GHz
+* Lowered from 1.47 kohm for lead: the drawn driver nets lag the well by
+* about 20 degrees more than the schematic.
+xrn1  nb gn1 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
 * 2.33 kohm, pfet gate corner near 1.2 GHz
 xrp1  o1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=1.37
 
@@ -39,9 +43,11 @@ xmp1  o1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5
 xcn2  o1 gn2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xcp2  o1 gp2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* 1.47 kohm and 2.06 kohm, gate corners near 2.2 and 1.3 GHz
+* 1.47 kohm and 1.76 kohm, gate corners near 2.2 and 1.5 GHz
+* xrp2 shortened from 2.06 kohm for lead, which keeps the drawn driver's
+* well phase at ss_cold inside 40 degrees.
 xrn2  nb gn2 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrp2  o2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=1.1
+xrp2  o2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=0.8
 
 * four replica fingers, about 0.29 mA at tt; the wide pfet lowers the
 * gain at 10 MHz, where it is diode-connected through xrp2
@@ -71,11 +77,10 @@ xcen  vss ens sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ---------------------------------------------------------------------------
 * Well coupling
 * ---------------------------------------------------------------------------
-* 0.36 pF into 15 fF of pad plus about 0.4 pF of well and switch junctions
-* The pad sets the well swing: see the bulk driver note on the specification's
-* devices for the swing against its size.
+* 0.36 pF into the well and switch junctions
+* No pad MIM: the drawn well net carries about 45 fF to the supplies and the
+* quad's nets, three times the former 15 fF pad.
 xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
-xcpad vss pw sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
 
 * well DC from the source common mode, 24 kohm each
 xrwa  pw s_a vss sky130_fd_pr__res_high_po w=0.35 l=23.35

@@ -24,15 +24,16 @@ xrw sw vss vss sky130_fd_pr__res_high_po w=0.35 l=12
 * ---------------------------------------------------------------------------
 * Turnaround into the replica
 * ---------------------------------------------------------------------------
-* pfet mirror, 1 to 6, L 1 um against the supply's pull on its output
+* pfet mirror, 1 to 7, L 1 um against the supply's pull on its output
 * Wide, so xmw keeps 0.3 V of drain room at ss_cold, where the diode takes
 * 1.17 V of VSG.
 xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpm nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=48
-+ ad=34.8 as=36.25 pd=253.9 ps=264.5
+* 1 to 7 from 1 to 6: the drawn driver nets need the drivers' gm
+xpm nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=56
++ ad=40.6 as=42.05 pd=296.24 ps=306.82
 
-* replica of one stage nfet finger, 70 uA at tt
+* replica of one stage nfet finger, 82 uA at tt
 xmr nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -33,10 +33,10 @@ GM = dict(xmref=(20, 1, 2), xmt=((20, 1, 2), 32), xmpm=(20, 1, 2), xmbm=(20, 1, 
 QUAD = dict(switch=(96, 0.15, 12), xcl=44, xrl=(0.35, 30))
 BULKDRV = dict(xmn1=(15, 0.15, 3), xmp1=(25, 0.15, 5), xmn2=(20, 0.15, 4), xmp2=(40, 0.15, 8),
                xmne=(40, 0.15, 8), xmpk=(2, 0.15, 1),
-               xrn1=(0.35, 0.51), xrp1=(0.35, 1.37), xrn2=(0.35, 0.51), xrp2=(0.35, 1.1),
+               xrn1=(1.41, 0.51), xrp1=(0.35, 1.37), xrn2=(0.35, 0.51), xrp2=(0.35, 0.8),
                xren=(0.35, 52.71), xrw=(0.35, 23.35), xrpd=((0.35, 64.25), 4),
-               xcn1=6.32, xcp1=3.96, xcn2=4.2, xcp2=3.2, xcen=20, xcout=13.3, xcpad=2.57)
-DRVBIAS = dict(xmw=(40, 1, 4), xrw=(0.35, 12), xpd=(40, 1, 8), xpm=(240, 1, 48),
+               xcn1=9, xcp1=3.96, xcn2=4.2, xcp2=3.2, xcen=20, xcout=13.3)
+DRVBIAS = dict(xmw=(40, 1, 4), xrw=(0.35, 12), xpd=(40, 1, 8), xpm=(280, 1, 56),
                xmr=(5, 0.15, 1), xcnb=15)
 
 # ---------------------------------------------------------------------------
@@ -869,7 +869,7 @@ X_BD = 52500                # inner edge of each bulk driver, its plates 1.5 um 
 Y_SS3, Y_SD3 = -2000, -300  # m3 supply lines out to the drivers
 T_O2, T_ENS, T_O1, T_N2 = 31800, 32800, 33800, 34800    # driver tracks; o1 beside neither gate
 Y_VDDR, Y_VSSR = 24200, 42100   # driver n-tap and p-tap
-Y_NB = 51500                # nb under the enable MIM
+Y_NB = Y_VSSR + 3080 + nm(BULKDRV["xcn1"])     # nb under the enable MIM, which clears xcn1 by 2.18 um
 Y_NBT = Y_LO + 250 + nm(QUAD["xcl"]) + 1900     # nb out of drvbias, above the LO MIMs
 Y_EN = Y_NBT + 18800        # xren and bulk_en along the top edge
 X_CO, Y_CO = 27000, 1500    # xcout, on the p-well plate beside the well
@@ -879,9 +879,10 @@ X_PD = 65200                # first xrpd segment
 # inner, stage 1 outer, each stage's MIMs over and under it
 X_P2, X_N2, X_S1 = 2760, 1000, 10000        # xmp2, the n2 diffusion, stage 1
 X_CP2, X_CP1, X_CN2, X_CN1 = 3000, 9800, 1000, 8800
-X_RP2, X_RP1, X_RN2, X_RN1 = 8300, 14100, 7000, 16800  # xrn2's column also takes ens down
+X_RP2, X_RP1, X_RN2 = 8300, 14100, 7000     # xrn2's column also takes ens down
+X_RN1 = X_CN1 + nm(BULKDRV["xcn1"]) + 1700   # beside xcn1, none of its poly under the MIM (capm.10)
 X_O2, X_O1 = 1500, 4600     # o2 down to xcout, o1 to the second stage's MIMs
-X_DD, X_DS = 19000, 20000   # vdd and vss drops
+X_DD, X_DS = X_RN1 + 2000, X_RN1 + 3000     # vdd and vss drops
 
 
 def fet(d, x0, y0, size, kind, nets, strap, pick=None, lead=None):
@@ -910,16 +911,14 @@ def fet(d, x0, y0, size, kind, nets, strap, pick=None, lead=None):
 
 
 def well_drive(d, sx, yw, wd):
-    """Under the LO MIM, beside the quad's well: xcout and xcpad on the
-    well's plate, fed by the p-well bar; xrwa and xrwb in to the switch
+    """Under the LO MIM, beside the quad's well: xcout, its bottom plate on
+    the well, fed by the p-well bar; xrwa and xrwb in to the switch
     sources; xrpd's four segments down outside the RF MIM; the supply
     lines out to the driver. Returns the x of the driver's supply drops."""
     b = BULKDRV
     d.at(0, 0, sx)
-    co, cp = nm(b["xcout"]), nm(b["xcpad"])
+    co = nm(b["xcout"])
     d.mim(X_CO, Y_CO, co, co, "ws")
-    d.mim(X_CO + co + 1000, Y_CO, cp, cp, "")
-    d.box("m3", X_CO - 500, Y_CO - 500, X_CO + co + 1500 + cp, Y_CO + co + 500)     # one plate (capm.2b)
     d.wire("m2", XG + wd + 1500, yw, X_CO - 250, yw, 370)
     # xrwb to d_n (upper bus), xrwa to d_p; outer heads up to the plate
     inner = 21000                 # poly 0.48 um off the bleeders' outer n-tap
@@ -955,10 +954,6 @@ def well_drive(d, sx, yw, wd):
     d.wire("m3", X_VSS, Y_SS3, max(lanes[-1], x_vss), Y_SS3, 300)
     d.stack(X_VDD, Y_SD3, "m3", "m4")
     d.wire("m3", X_VDD, Y_SD3, x_vdd, Y_SD3, 300)
-    # vss up to xcpad's top plate
-    xp = X_CO + co + 1000 + cp // 2
-    d.stack(xp, Y_SS3, "m3", "m4")
-    d.wire("m4", xp, Y_SS3, xp, 2000, 500)
     d.at(0, 0)
     return x_vdd, x_vss
 
@@ -1055,7 +1050,8 @@ def bulkdrv(d, sx, lo_end, supplies):
         lo_x = min(xr, x_strip)
         d.wire("m2", lo_x, y_cn - 250, max(xr, x_strip), y_cn - 250, 370)
         low, high = d.res(xr, y_cn - 250 + HC, b[rname])
-        d.box("psdm", xr - 375, Y_VSSR, xr + 375, low - 1000)     # psdm.1: one implant with the tap's
+        rim = nm(b[rname][0]) // 2 + 200
+        d.box("psdm", xr - rim, Y_VSSR, xr + rim, low - 1000)     # psdm.1: one implant with the tap's
         d.centred("via1", xr, low, 150)
         d.wire("m1", xr, high, xr, Y_NB, 320)
         d.centred("via1", xr, Y_NB, 150)
@@ -1115,8 +1111,8 @@ def drvbias(d):
         d.stack(sx * X_SS, Y_VS, "m3", "m4")
     # xmw: gate iref strapped below, drains down to pb, sources up to xrw
     wf, l, n = fingers(b["xmw"])
-    xw, yw0 = -29000, Y_VS + 2500
-    x_rw = -22000
+    xw, yw0 = -32000, Y_VS + 2500
+    x_rw = -25000
     ys = yw0 - GAP - 330
     cols = {c: (yw0 + wf, 0) if c % 2 == 0 else (y_pb - 160, yw0) for c in range(n + 1)}
     xs, gs = d.mos(xw, yw0, wf, l, n, "n", cols, {i: (ys, yw0 + wf + 130) for i in range(n)})
@@ -1142,7 +1138,7 @@ def drvbias(d):
     # xmr: replica diode on nb, beside its tap; xcnb
     wf, l, n = fingers(b["xmr"])
     assert n == 1
-    xr, yr0 = 22000, Y_VS + 1000
+    xr, yr0 = 25000, Y_VS + 1000
     ys = yr0 + wf + GAP
     xs, gs = d.mos(xr, yr0, wf, l, 1, "n", {0: (Y_VS + 500, yr0), 1: (Y_NBT - 160, ys + 1500)},
                    {0: (yr0 - 130, ys + 330)})
@@ -1153,7 +1149,7 @@ def drvbias(d):
     d.box("m1", xt - 145, Y_VS, xs[0] + 130, Y_VS + 660)
     d.stack(xt, Y_VS, "m1", "m3")
     side = nm(b["xcnb"])
-    xc = 25000
+    xc = 28000
     d.mim(xc, Y_VS + 500, side, side, "")
     d.wire("m3", X_SS, Y_VS, xc, Y_VS, 300)
     yn = ys + 1500

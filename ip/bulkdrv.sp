@@ -9,7 +9,7 @@
 * under vdd and carries the nfet's current. That resistor closes the stage's
 * only DC loop; the stability bench breaks it at its output end.
 * The gate resistors are short: with the coupling caps they put each gate's
-* corner between 1.1 and 2.2 GHz, whose lead cancels most of the lag of the
+* corner between 1.2 and 2.2 GHz, whose lead cancels most of the lag of the
 * capacitive loads at 2.44 GHz, and each stage rejects 10 MHz by over 40 dB.
 
 .subckt bulkdrv lo pw s_a s_b en nb vdd vss
@@ -18,19 +18,19 @@
 * Stage 1
 * ---------------------------------------------------------------------------
 * 0.17 pF and 34 fF
-* xcn1 holds the nfet gate's share of the stage input against the drawn
-* wiring on gn1, about 10 fF, and the lower xrn1 below.
+* xcn1 keeps the nfet gate's share of the stage input with the lower xrn1
+* below and the drawn wiring on gn1.
 xcn1  lo gn1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcp1  lo gp1 sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
 
-* about 0.37 kohm, nfet gate corner near 1.5 GHz
-* Lowered from 1.47 kohm for lead: the drawn driver nets lag the well by
-* about 20 degrees more than the schematic.
+* 0.40 kohm, nfet gate corner near 2.2 GHz
+* Lowered from 1.47 kohm for lead, since the drawn driver nets lag the
+* well by about 20 degrees more than the schematic.
 xrn1  nb gn1 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
 * 2.33 kohm, pfet gate corner near 1.2 GHz
 xrp1  o1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=1.37
 
-* three replica fingers, about 0.22 mA at tt
+* three replica fingers, about 0.26 mA at tt
 xmn1  o1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
 xmp1  o1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5
@@ -49,7 +49,7 @@ xcp2  o1 gp2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xrn2  nb gn2 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 xrp2  o2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=0.8
 
-* four replica fingers, about 0.29 mA at tt; the wide pfet lowers the
+* four replica fingers, about 0.32 mA at tt; the wide pfet lowers the
 * gain at 10 MHz, where it is diode-connected through xrp2
 * Fingers of 5 um and over only: nfet fingers of 2 and 3 um land in bins
 * whose u0 goes negative at some corners (bulk driver bin note).
@@ -78,8 +78,8 @@ xcen  vss ens sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Well coupling
 * ---------------------------------------------------------------------------
 * 0.36 pF into the well and switch junctions
-* No pad MIM: the drawn well net carries about 45 fF to the supplies and the
-* quad's nets, three times the former 15 fF pad.
+* No pad MIM: the drawn well net carries about 43 fF to the supplies and the
+* quad's nets, nearly three times the former 15 fF pad.
 xcout o2 pw sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 * well DC from the source common mode, 24 kohm each

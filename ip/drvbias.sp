@@ -18,7 +18,7 @@
 xmw pb iref sw vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* about 12.9 kohm, sized at ss_hot for 70 uA into nb
+* about 12.9 kohm, sized at ss_hot for 70 uA into nb at the former 1 to 6
 xrw sw vss vss sky130_fd_pr__res_high_po w=0.35 l=12
 
 * ---------------------------------------------------------------------------
@@ -29,7 +29,7 @@ xrw sw vss vss sky130_fd_pr__res_high_po w=0.35 l=12
 * 1.17 V of VSG.
 xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
-* 1 to 7 from 1 to 6: the drawn driver nets need the drivers' gm
+* 1 to 7, up from 1 to 6 for the gm that the drawn driver nets need
 xpm nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=56
 + ad=40.6 as=42.05 pd=296.24 ps=306.82
 

@@ -820,15 +820,15 @@ at the gate.
 ========
 
 The core, with the transconductor, the quad, both bulk drivers and their
-bias, is drawn by layout/core.py. It measures 146.0 x 223.7 um
-(32,663 um2), most of it MIM. Each LO phase's switches sit in a deep n-well
+bias, is drawn by layout/core.py. It measures 150.9 x 223.7 um
+(33,748 um2), most of it MIM. Each LO phase's switches sit in a deep n-well
 of 17.77 x 11.98 um around a p-well of 15.57 x 9.78 um, either side of the
 quad's axis; the bleeders stand beside the pair, common-centroid about the
 same axis. The
 IF buffer, the detector and the comparator are not drawn.
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's
-rules, matches its schematic in LVS, and holds 2,359 fF of extracted
+rules, matches its schematic in LVS, and holds 2,389 fF of extracted
 wiring (Drawn core layout, note, section 4). Every row of section 4 that
 includes the core runs on its extraction.
 

@@ -8,8 +8,11 @@ Drawn core layout, note
 The core (transconductor, quad, both bulk drivers and their bias drvbias)
 is drawn by one script, layout/core.py, run by ``make layout``, which
 writes the GDS, the plot below and the well junctions of ip/wells.sp. The
-cell measures 146.0 x 223.7 um, 32,663 um2 (the lvs check's core.area_um2
-in the run of section 4), most of it MIM. Its blocks are placed as in this
+cell measures 150.9 x 223.7 um, 33,748 um2 (the lvs check's core.area_um2
+in the final ``signoff run signoff/core.toml``, SIGNOFF PASS, after the
+drivers grew for their drawn wiring: Bulk step on the extracted core,
+note), most of it MIM. Sections 3 and 6 give the drawing before that
+change, 146.0 x 223.7 um and 2,359 fF of wiring. Its blocks are placed as in this
 table, with x = 0 the quad's axis; every block but drvbias is mirrored
 about it.
 
@@ -182,7 +185,7 @@ drc       no violation in the kit's KLayout deck or in Magic's rules
 lvs       Magic and netgen match the schematic's 124 devices and 12 ports
           (after parallel devices are merged, each xrpd string joined and
           shorted dummies dropped)
-pex       capacitance only, 2,359 fF of wiring (core.wiring_fF)
+pex       capacitance only, 2,389 fF of wiring (core.wiring_fF)
 spec      pwell_forward met at all four corners, worst 0.076 V at ss_cold
 rebuilt   ip/wells.sp equals the script's fresh copy
 faults    pwell_taps_joined (both wells' tap bars drawn to the axis, where

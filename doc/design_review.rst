@@ -536,8 +536,9 @@ run.
      - The model took the RF split at d_p as linear.
      - IIP3 unseen by the model
      - Fixed: the running quad's third-order term (Python model, note);
-       two-tone runs of the transistors at the four corners in ``make
-       iip3check``.
+       the two-tone runs of the transistors give -7.78 dBm at ss_hot and
+       -6.73 dBm at ff_hot, the model -8.41 and -7.20 dBm; tt and ss_cold
+       were not rerun on the final drawing.
      - iip3 (model); doc/runs/iip3_twotone.txt.
    * - C9
      - Frozen-phase .noise misses the indirect switch flicker through d_p's

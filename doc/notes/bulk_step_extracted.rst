@@ -153,8 +153,14 @@ well_swing (mV)          tt       74.4             80.2         50
 well_phase_ss_cold       ss_cold  -54.7 (probe)    -38.3        45
 (deg)
 well_swing (mV)          ss_cold  64.2 (probe)     74.1         50
+well_swing (mV)          ss_hot                    65.6         50
+well_swing (mV)          ff_hot                    76.1         50
 pwell_forward (V)        ss_cold                   0.110        0.3
 pwell_forward (V)        ff_hot                    0.119        0.3
+pwell_forward, core      ss_cold  0.076            0.071        0.3
+alone (V)
+pwell_forward, core      ff_hot   0.061            0.072        0.3
+alone (V)
 power (mW)               tt       9.554            9.774        10
 stability (deg)          ss_cold                   72.7         60
 =======================  =======  ===============  ===========  =====
@@ -166,14 +172,21 @@ amplitude at 400 mVpp drops from 95.0 to 90.6 mV a side (probe deck, tt,
 drive on), and at this LO level both gains follow it. The drive makes up
 for most of it when on, and not when off.
 
-The probe figures are marked, the rest are bench figures. pwell_forward
-is the worst of the bench's seven cases and of lo_cm at 0.3 and 1.3 V,
-which give the same figure. At ss_cold it is the 600 mVpp case with RF,
-at ff_hot the bulk_en fall at 600 mVpp. The least margin of stability at
+The probe figures are marked, the rest are bench figures. The core-alone
+rows come from ``signoff sim signoff/core.toml core_wellbias --corner
+NAME --samples 0 -j 1``, and their figures before the fix from the Drawn
+core layout note, section 5. The mixer's pwell_forward is the worst of
+the wellbias bench's seven cases and of lo_cm at 0.3 and 1.3 V, which give
+the same figure. At ss_cold it is the 600 mVpp case with RF, at ff_hot
+the bulk_en fall at 600 mVpp. The least margin of stability at
 ss_cold is stage 2's, and stage 1 has 77.1 degrees. The drivers' branch
 of the power bench rises from 2.367 to 2.587 mW. In the operating point
 of the bulkgain deck at tt (schematic), stage 1 carries 257 uA, stage 2
 319 uA and nb 81.6 uA, with 6 mV across the enable foot.
+
+The same bulkgain runs give the well phase as -45.9 degrees at ss_hot and
++13.3 degrees at ff_hot. No phase row stands at those corners, and ss_hot
+was not run before the fix.
 
 5 Open points
 =============
@@ -183,6 +196,6 @@ constants and driver wiring (sections 1 and 3); this note supersedes
 them. The gate MIMs' rejection of 10 MHz was not rerun stage by stage.
 The bulkdrv block bench at tt (``signoff sim signoff/mixer.toml
 bulkdrv_block --corner tt --schematic --samples 0``) gives the driver
-output at 10 MHz 53.9 dB under its swing at 2.44 GHz. The other corners
-of bulkgain, and the gain, headroom, start-up and self-test rows, were
-not run on this drawing.
+output at 10 MHz 53.9 dB under its swing at 2.44 GHz. The gain,
+headroom, start-up and self-test rows were not run on this drawing, nor
+the whole sign-off of the core with its planted fault.

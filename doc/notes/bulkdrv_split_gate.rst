@@ -64,6 +64,11 @@ well through xcout against the xcpad MIM pad, with the two 24 kohm
 resistors to the sources and the 240 kohm pull-down as before. The sizes
 are listed in this table, with the currents of one driver at tt from an
 operating point of the bulkdrv block bench's circuit (schematic, no LO).
+These are the first sizes of the split-gate driver; the sizes that it
+took later are in ip/bulkdrv.sp and ip/drvbias.sp, with the reasons in
+the notes Bleeding, degeneration and switch size (xmn2 20 um, xcout
+13.3 um) and Bulk step on the extracted core (xcn1 9 um, xrn1 1.41 um
+wide, xrp2 0.8 um long, no xcpad, xpm 280/1 um).
 
 ========  ===============================================  =================
 Instance  Device and size                                  Current at tt

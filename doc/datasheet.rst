@@ -435,6 +435,7 @@ which is the reason for the design.
    level, bulk drive on and off, at tt, from ``make plots-design``
    (docgen/plot_gain_lo.py, the bulkgain deck swept as the bench
    gain_lo), core extracted. The figures are in doc/runs/gain_vs_lo_tt.txt.
+   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
 
 The LO pin, a switch gate and its p-well over a few LO periods are shown in
 this figure.
@@ -444,6 +445,7 @@ this figure.
    lo_p, the gate of the lo_p switches and their p-well at 400 mVpp with
    the bulk drive on, at tt, from ``make plots-design``
    (docgen/plot_well.py, deck benches/well_lo.sp), core extracted.
+   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
 
 The return loss of the RF port through the bench's L-section is shown in
 this figure. The L-section steps the source's voltage up into the nearly
@@ -455,6 +457,7 @@ reflected.
    Differential return loss at the RF port from .ac, LO static at its
    common mode, at tt, from ``make plots-design`` (docgen/plot_s11.py,
    deck benches/s11.sp), core extracted.
+   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
 
 The model's noise figure and the gain of the model and of the transistors
 at each corner are shown in this figure.
@@ -570,7 +573,7 @@ below. Its levels are listed in this table.
      - 11 MHz, 15.8 mV EMF a half, -26.0 dBm
      - 10 dB below, must fail both reads
    * - ith, iref
-     - 1.5 uA and 100 uA into the pins
+     - 1.65 uA and 100 uA into the pins
      - as in normal operation
    * - clk of selftest_seq
      - 4 MHz
@@ -638,7 +641,8 @@ The part passes the self-test only when the nominal tone gives pass_on 1
 and pass_off 1 and the low tone gives pass_on 0 and pass_off 0. Any other
 result fails the part. The low tone shows that the detector's threshold
 lies between the two levels, so a pass says that the mixer converts in
-both bulk settings.
+both bulk settings. The bulk drivers reject the 10 MHz LO, so the wells do
+not swing in either read, and the self-test does not test the bulk drive.
 
 A read in which some strobes but not all give cmp_q high reports 0 at
 selftest_seq, the same as a read that fails cleanly. The benches count such
@@ -653,9 +657,8 @@ The self-test as the sequencer runs it at tt is shown in this figure.
    selftest_seq in one transient, 20 us apart. From ``make plots``
    (docgen/plot_selftest.py), selftest deck with selftest_seq in Icarus
    through ngspice's d_cosim, core extracted from its drawing and ifbuf,
-   envdet and strongarm from their schematics. The reads of this run are
-   25.2 and 24.8 mV at the nominal tone and -6.0 and -6.2 mV at the low
-   tone, each the average over the microsecond before its strobes.
+   envdet and strongarm from their schematics.
+   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
 
 5.4 Time-out and loss of stable
 -------------------------------

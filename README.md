@@ -154,11 +154,13 @@ selftest passes at the crossing that was rerun; selftest_lo_stuck and selftest_l
 
 The self-test transients at tt are plotted below, from `make plots` (the
 selftest deck, extracted core), driven by selftest_seq itself in Icarus
-through ngspice's d_cosim. The nominal tone and the tone 10 dB below are
-two tests in one transient, 20 us apart. In each, det_en rises after the
-tester's stable, four strobes follow 28 clock periods (7 us) later, bulk_en
-falls one period after them, and four more strobes follow 28 periods after
-that. The comparator passes a read when det_p - det_n is above zero.
+through ngspice's d_cosim. Made on the design before the bled transconductor
+and the present bulk drivers, and not rerun. The nominal tone and the tone
+10 dB below are two tests in one transient, 20 us apart. In each, det_en
+rises after the tester's stable, four strobes follow 28 clock periods (7 us)
+later, bulk_en falls one period after them, and four more strobes follow 28
+periods after that. The comparator passes a read when det_p - det_n is above
+zero.
 
 The model's noise figure and the gain over the corners, gain against LO
 level with the bulk drive on and off, the well and LO waveforms and the

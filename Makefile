@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv tables layout seqvvp gain test pytest signoff pending if2m crossings plots \
-	seqsim seqflow model-crossings iip3check s11 plots-design datasheet clean
+	seqsim seqflow model-crossings iip3check powerup s11 plots-design datasheet clean
 
 all: tables
 
@@ -130,6 +130,19 @@ iip3check: layout
 	python3 benches/iip3_compare.py build/iip3/spec/twotone build/iip3_model/spec/model \
 	  $(subst $(comma), ,$(IIP3_CORNERS)) > build/iip3_compare.txt; status=$$?; \
 	  cat build/iip3_compare.txt | tee -a $(IIP3_RECORD); exit $$status
+
+# well forward voltage over supply ramps of 10 ns to 4 us, iref enables, a
+# supply dip and a ramp under the running LO, at the four corners and the
+# crossings, then the start-up bench at the crossings, recorded (not in CI)
+POWERUP_CORNERS := tt,ss_cold,ss_hot,ff_hot,$(CROSSINGS)
+powerup: layout
+	mkdir -p doc/runs
+	{ echo "# written by make powerup: signoff sim benches/design.toml powerup --corner $(POWERUP_CORNERS) --samples 0, core extracted"; \
+	  $(SIGNOFF) sim benches/design.toml powerup --corner $(POWERUP_CORNERS) --samples 0 -j 4 --out build/powerup; \
+	  } | tee doc/runs/powerup.txt
+	{ echo; echo "# signoff sim benches/design.toml startup --corner $(CROSSINGS) --samples 0, core extracted"; \
+	  $(SIGNOFF) sim benches/design.toml startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/powerup_startup; \
+	  } | tee -a doc/runs/powerup.txt
 
 # the datasheet's and the README's results tables and the corner plot, from
 # the last sign-off run of the mixer (run after make test, then commit)

@@ -11,14 +11,21 @@
 .param bulk_a=1 bulk_b=1 t_toggle=1
 .param clk_v=0 f_clk=4e6 n_clk=4 clk_delay=0 clk_delay2=1
 .param ramp=0 t_ramp=1n
+.param iref_off=0 t_iref_on=1n t_iref=1n
+.param dip=0 t_dip=1 t_fall=100n t_rise=100n
 .param det_a=1 det_b=1 t_det=0 tr_det=2n
 
 * L-section, Q of 10 at 2.44 GHz
 .param l_sec=4.0n r_sec={2*3.14159265*2.44e9*l_sec/10} c_sec=0.75p
 
 * supply and bench currents
-vdd   vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd})
-iref  vdd iref pwl(0 {(1-ramp)*i_ref} {t_ramp} {i_ref})
+* ramp brings the supply and iref up from zero over t_ramp; iref_off holds
+* iref at zero until t_iref_on after that and raises it over t_iref; dip
+* takes that fraction off the supply from t_dip and puts it back.
+vdd   vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd} {t_dip} {vdd} {t_dip+t_fall} {(1-dip)*vdd}
++ {t_dip+t_fall+t_rise} {vdd})
+iref  vdd iref pwl(0 {(1-ramp)*(1-iref_off)*i_ref} {t_ramp} {(1-iref_off)*i_ref}
++ {t_ramp+t_iref_on} {(1-iref_off)*i_ref} {t_ramp+t_iref_on+t_iref} {i_ref})
 ith   vdd ith {i_th}
 
 * LO, 50 ohm per side

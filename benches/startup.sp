@@ -2,9 +2,11 @@
 * ---------------------------------------------------------------------------
 * startup.sp    Bias start-up from a 20 ns supply ramp
 * ---------------------------------------------------------------------------
-* Every node starts at 0 V. The bench reference current ramps with the
-* supply, and det_en stays low, so the detector is held as it is from
-* power-up until a self-test. settle.py reports when each node stays within
+* The run starts from the operating point with the supply and iref at
+* zero and the LO pins at their static common mode, which the LO must hold
+* from power-up. The bench reference current ramps with the supply, and
+* det_en stays low, so the detector is held as it is from power-up until a
+* self-test. settle.py reports when each node stays within
 * 10 mV of its final value, counted from the start of the ramp. Every node
 * lies flat to 0.1 mV from 1.5 us at all four corners (6 us runs), so 2 us
 * is enough for the final values.
@@ -38,12 +40,12 @@ save v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.{$bd_p}gn1) v(xdut.{$bd_p}gp1) v(xdut.{$bd_p}o1)
 + v(xdut.{$bd_p}gn2) v(xdut.{$bd_p}gp2) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
 + v(xdut.xcore.vlob) v(xdut.{$quad}lg_p) v(xdut.{$quad}lg_n)
-+ v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep)
++ v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep) v(xdut.{$gm}vbl)
 + v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)
 + v(xdut.xenvdet.f2p) v(xdut.xenvdet.f2n) v(xdut.xenvdet.f3p) v(xdut.xenvdet.f3n)
 + v(xdut.xenvdet.vbd) v(ith) v(xdut.xenvdet.srect) v(xdut.xenvdet.sref)
 + v(xdut.xenvdet.mp) v(xdut.xenvdet.mn) v(xdut.det_p) v(xdut.det_n)
-tran 1n 2u 0 2n uic
+tran 1n 2u 0 2n
 wrdata startup.dat v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.xcore.d_p) v(xdut.xcore.d_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.pw_p) v(xdut.pw_n) v(if_p) v(if_n)
@@ -51,7 +53,7 @@ wrdata startup.dat v(iref) v(xdut.xcore.vg) v(xdut.xcore.tail)
 + v(xdut.{$bd_p}gn1) v(xdut.{$bd_p}gp1) v(xdut.{$bd_p}o1)
 + v(xdut.{$bd_p}gn2) v(xdut.{$bd_p}gp2) v(xdut.{$bd_p}o2) v(xdut.{$bd_n}o2)
 + v(xdut.xcore.vlob) v(xdut.{$quad}lg_p) v(xdut.{$quad}lg_n)
-+ v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep)
++ v(xdut.{$gm}vbp) v(xdut.{$gm}xrep) v(xdut.{$gm}arep) v(xdut.{$gm}vbl)
 + v(xdut.xenvdet.f1p) v(xdut.xenvdet.f1n) v(xdut.xenvdet.gp) v(xdut.xenvdet.gn)
 + v(xdut.xenvdet.f2p) v(xdut.xenvdet.f2n) v(xdut.xenvdet.f3p) v(xdut.xenvdet.f3n)
 + v(xdut.xenvdet.vbd) v(ith) v(xdut.xenvdet.srect) v(xdut.xenvdet.sref)

@@ -73,12 +73,14 @@ The blocks are listed in this table, one hand-written file each.
      - Transconductor. 3.2 pF input coupling a side, 25 kohm gate bias,
        pair of 80/0.25 um with 34 ohm of degeneration a side on a 3.2 mA
        tail of 32 reference units, pfet bleeders of 64/0.5 um carrying
-       0.8 mA a side into d_p and d_n, and the replica stack that gives the
-       pair's gate bias vg and the switch-gate bias vlob.
+       0.8 mA a side into d_p and d_n, whose bias is held off until the
+       pair's gates conduct and then follows iref through 56 kohm and
+       0.8 pF, and the replica stack that gives the pair's gate bias vg and
+       the switch-gate bias vlob.
    * - ip/quad.sp
      - Four switches of 96/0.15 um, one p-well for each LO phase. The LO
        is coupled by 3.9 pF a side, and each gate rests at vlob through
-       34 kohm.
+       22 kohm.
    * - ip/bulkdrv.sp
      - Bulk driver of one p-well. Two inverters whose nfet and pfet gates
        are AC-coupled apart, each nfet biased from nb and each pfet from its
@@ -359,8 +361,14 @@ fixture that every deck includes.
 
 The LO's common mode must be present from power-up and move no faster than
 0.3 V/us. A step of it reaches the switch gates almost whole through the
-coupling and decays in about 0.13 us, so the LO is started and stopped by
+coupling and decays in about 0.09 us, so the LO is started and stopped by
 its amplitude alone.
+
+The start-up row and the power-up cases of the forward-voltage rows bring
+the bias up with a 20 ns supply ramp from rest, iref ramping with it, and
+the forward-voltage rows also switch iref on over 100 ns with the supply
+up. In each the LO common mode is on its pins from the start, and the
+run starts from the operating point with the supply or iref at zero.
 
 The RF port is driven in the benches as a 50 ohm differential source, two
 antiphase halves of 25 ohm. Each half reaches its pin through one

@@ -215,7 +215,8 @@ each with how it stands.
 ============================================
 
 The nine repairs found by running the first circuit and reading its
-netlists are listed in this table.
+netlists, and one found later on the drawn core (R10), are listed in this
+table.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +326,13 @@ netlists are listed in this table.
      - Done. The changed plan went to a fresh reading with the
        specification only; its findings are section 6.
      - Section 6.
+   * - R10
+     - Bias start-up bled d_p, d_n to vdd before the pair conducted; the
+       lagging wells reached 0.31 to 0.36 V forward.
+     - blocks pwell_forward
+     - Fixed: bleed held off until the pair's gates conduct; LO gate
+       resistors 22 kohm.
+     - pwell_forward_powerup; make powerup.
 
 5 Cases of the review of those findings
 =======================================

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # branches of the power bench, in table order
 BRANCHES = (
-    ("bias", "transconductor's bias: the replicas' pfet mirrors, the bleeders' diode"),
+    ("bias", "transconductor's bias: the replicas' pfet mirrors, the bleeders' diode, the bleed enable"),
     ("bleeders", "bleeders into d_p and d_n, half of the tail"),
     ("drivers", "bulk drivers and their bias"),
     ("loads", "IF loads, the switches' half of the tail"),

@@ -29,8 +29,9 @@ GM = dict(xmref=(20, 1, 2), xmt=((20, 1, 2), 32), xmpm=(20, 1, 2), xmbm=(20, 1, 
           pair=(80, 0.25, 16), xrd=((5.73, 0.51), 3), xmb=(64, 0.5, 4), xmbd=(8, 0.5, 1),
           xmpd=(160, 1, 16), xmrg=(5, 0.25, 1), xrdr=(1.41, 1.13), xmrs=(36, 0.15, 4),
           xrh=(0.35, 1.64), xmrb=(5.3, 1, 1), xrg=(0.35, 28),
-          xcin=40, xcvbn=20, xcvg=20, xcvl=20, xcvbl=20)
-QUAD = dict(switch=(96, 0.15, 12), xcl=44, xrl=(0.35, 30))
+          xcin=40, xcvbn=20, xcvg=20, xcvl=20, xcvbl=20,
+          xrbm=(0.35, 56), xcbm=20, xmbi=(40, 1, 4), xmbs=(0.42, 0.15, 1), xmbc=(5, 0.15, 1))
+QUAD = dict(switch=(96, 0.15, 12), xcl=44, xrl=(0.35, 21))
 BULKDRV = dict(xmn1=(15, 0.15, 3), xmp1=(25, 0.15, 5), xmn2=(20, 0.15, 4), xmp2=(40, 0.15, 8),
                xmne=(40, 0.15, 8), xmpk=(2, 0.15, 1),
                xrn1=(1.41, 0.51), xrp1=(0.35, 1.37), xrn2=(0.35, 0.51), xrp2=(0.35, 0.8),
@@ -302,7 +303,9 @@ class Drawing:
 # The quad's two deep n-wells sit either side of x = 0 with the LO MIMs
 # above them, the driver bias above those, and a bulk driver beyond each
 # LO MIM; gm runs down the axis with its RF MIMs either side and the
-# decoupling MIMs at the foot.
+# decoupling MIMs at the foot, xrbm straight across above them. The bleed
+# enable is spread along gm: its gate sensors under the pair's ends, its
+# pull-up beside the pmos rows, its clamp beside the replica.
 XG = 3200                   # half the gap between the deep n-wells (dnwell.2: 6.3 um)
 D_N, D_P = -1000, -1600     # m2 buses of the switch sources; d_n above, so no d_n column crosses a d_p one
 Y_LGC = 14100               # m3 from each xrl to its switch gates; capm.11 keeps it 1.34 um off the LO MIM
@@ -422,6 +425,8 @@ Y_CIN = -9000               # top of the RF MIMs
 X_BL = 1200                 # m3 of vbl down to the tail row and its MIM
 X_IREF = -2580              # m4 of iref down the tail rows to its MIM
 GI = 430                    # gap between the pair's diffusion islands
+Y_SNS = S_N - 1300          # gate contacts of xmbsp and xmbsn, under s_n's bus
+X_MBC = 3500                # xmbc, beside the replica
 
 
 def pair(d):
@@ -592,11 +597,14 @@ def tail_rows(d):
     M TTTT with the mirror devices at the centre, TTTTTTTTTTTT. The first row
     drains up to its tail bus; the second is flipped, sharing the first's
     vss tap and draining down to the buses that the third drains up to.
-    Every gate strap is iref. Returns the buses and the rows' extent."""
+    Every gate strap is iref but for xmbm's piece of the second, cut out
+    and picked up alone on vbm, which leaves in m3 under the strap. Returns
+    the buses, the vbm point and the rows' extent."""
     (w, l, nf), count = GM["xmt"]
     for name in ("xmref", "xmpm", "xmbm"):
         assert GM[name] == (w, l, nf)
     assert nf == 2 and sum(row.count("t") for row in TAIL_ROWS) == count
+    assert sum(row.count("m") for row in TAIL_ROWS) == 1, "one xmbm, one vbm pickup"
     wf, l, _ = fingers((w, l, nf))
     # y of each row's diffusion edge at its strap, and its direction
     strap_a = Y_TAIL - 700
@@ -628,11 +636,29 @@ def tail_rows(d):
         xs, gs = d.mos(x0, -wf, wf, l, n, "n", columns, gates)
         for c in range(2, n, 2):
             d.centred("via1", xs[c], sy * (buses[units[(c - 2) // 2]] - edge), 150)
-        picks = [xs[c] for c in range(1, n, 2)]
-        yc = d.strap(gs[1], gs[n - 2] + l, GAP, picks, picks)
+        # iref strap in pieces, cut either side of each M unit (gates 2k + 1
+        # and 2k + 2), the two source pickups beside it left out
+        cuts = [k for k, unit in enumerate(units) if unit == "m"]
+        firsts = [1] + [2 * k + 3 for k in cuts]
+        lasts = [2 * k for k in cuts] + [n - 2]
+        skip = {c for k in cuts for c in (2 * k + 1, 2 * k + 3)}
+        picks = []
+        for g0, g1 in zip(firsts, lasts):
+            piece = [xs[c] for c in range(g0, g1 + 2) if c % 2 and c not in skip]
+            # the end pickups stand beyond the end gates: poly under them
+            yc = d.strap(min(gs[g0], piece[0] - 135), max(gs[g1] + l, piece[-1] + 135), GAP, piece, piece)
+            picks += piece
         d.wire("m2", picks[0], yc, picks[-1], yc, 370)
         for xc in picks:
             d.centred("via1", xc, yc, 150)
+        for k in cuts:
+            # vbm: own contact 0.29 um off the drain column, down under the
+            # iref line to m3 between it and the buses
+            xm = xs[2 * k + 2] - 580
+            d.strap(gs[2 * k + 1], gs[2 * k + 2] + l, GAP, [xm], [xm])
+            d.wire("m1", xm, yc, xm, yc + 600, 320)
+            d.stack(xm, yc + 600, "m1", "m3")
+            vbm = (xm, edge + sy * (yc + 600))
         for i, c in ((0, 0), (n - 1, n)):
             xc = gs[i] + l // 2
             d.poly_contact(xc, -wf - GAP - 165)
@@ -652,7 +678,7 @@ def tail_rows(d):
         d.stack(sx * x_end, Y_TAIL, "m2", "m3")
         d.stack(sx * x_end, bus["t"], "m2", "m3")
         d.wire("m3", sx * x_end, Y_TAIL, sx * x_end, bus["t"], 300)
-    return dict(tail=Y_TAIL, tail_c=bus["t"], vbp=bus["p"], vbl=bus["m"], iref=bus["r"],
+    return dict(tail=Y_TAIL, tail_c=bus["t"], vbp=bus["p"], vbl=bus["m"], iref=bus["r"], vbm=vbm,
                 straps=(strap_a, strap_b, strap_c), tap=tap_c, extent=extent)
 
 
@@ -793,16 +819,18 @@ def replica(d, vlob_bus, vg_bus):
 
 
 def decaps(d, top, nets):
-    """Decoupling MIMs at the foot, from the left: xcvg, xcvbn and xcvl on
-    one vss plate, then xcvbl alone on a vdd plate. nets gives, for vg,
-    iref, vlob and vbl, the x where each arrives from above (m3, m4, m3, m3).
-    vss reaches the shared plate through the gaps between its MIMs."""
+    """Decoupling MIMs at the foot, from the left: xcbm, xcvg, xcvbn and
+    xcvl on one vss plate, then xcvbl alone on a vdd plate; xrbm straight
+    across the foot above them, under the routing. nets gives, for vg, iref,
+    vlob, vbl and vbm, the x where each arrives from above (m3, m4, m3, m3,
+    m3). vss reaches the shared plate through the gaps between its MIMs."""
     side = nm(GM["xcvbn"])
-    for name in ("xcvg", "xcvl", "xcvbl"):
+    for name in ("xcvg", "xcvl", "xcvbl", "xcbm"):
         assert nm(GM[name]) == side
     y0 = top - side
     xs = [-side - side // 2 - 1000, -side // 2, side // 2 + 1000]
-    for x in xs:
+    x_bm = xs[0] - side - 1000
+    for x in [x_bm] + xs:
         d.mim(x, y0, side, side, "")
     xv = xs[-1] + side + 2300
     d.mim(xv, y0, side, side, "w")
@@ -831,6 +859,27 @@ def decaps(d, top, nets):
     d.path("m4", [(X_VDD, nets["y"]), (X_VDD, top + 1700), (xv - 250, top + 1700)], 500)
     d.stack(xv - 250, top + 1700, "m2", "m4")
     d.wire("m2", xv - 250, top + 1700, xv - 250, top, 370)
+    # xrbm: one straight body, vbm head left, iref head right
+    size = GM["xrbm"]
+    l = nm(size[1])
+    y_rb = top + 1000
+    low, high = d.res(y_rb, -l // 2, size, horizontal=True)
+    # vbm: m3 down to just above vbl's run, then m2 out to xcbm's top
+    # plate and on to the low head
+    xm, y_vm = nets["vbm"], top + 5000
+    d.wire("m3", xm, nets["y"], xm, y_vm, 300)
+    x_cb = x_bm + side // 2
+    d.stack(xm, y_vm, "m2", "m3")
+    d.wire("m2", xm, y_vm, min(low, x_cb), y_vm, 370)
+    d.wire("m2", low, y_vm, low, y_rb, 370)
+    d.centred("via1", low, y_rb, 150)
+    d.stack(x_cb, y_vm, "m2", "m4")
+    d.wire("m4", x_cb, y_vm, x_cb, top - 400, 500)
+    # iref: off its spine in m2, between vlob's and vbl's m3 runs, to the high head
+    y_ir = top + 3000
+    d.stack(nets["iref"], y_ir, "m2", "m4")
+    d.path("m2", [(nets["iref"], y_ir), (high, y_ir), (high, y_rb)], 370)
+    d.centred("via1", high, y_rb, 150)
     return y0
 
 
@@ -855,6 +904,76 @@ def rf_caps(d, g_p, g_n, vg_bus):
         d.wire("m2", X_RG, high, X_CIN - 250, high, 370)
         d.centred("via1", X_RG, low, 150)
     d.at(0, 0)
+
+
+def bleed_enable(d, g_p, g_n, rows_x1, ntap, y_bz, y_tap, x_vbm):
+    """The bleed enable along gm. xmbsp (g_p, left) and xmbsn (g_n, right)
+    are mirror images under the pair's ends, each gate on a short m3 stub
+    off its line to the RF MIM and a p-tap under the vss spine; their
+    drains join in m2 below. xmbi stands beyond the right end (rows_x1) of
+    the pmos rows' second row in their n-well, its strap on that row's vbp
+    line and its sources up to an n-tap in line with theirs. xmbc stands
+    beside the replica, its drain on vbm's m3. bz drops in m3 down the
+    right side and runs out along y_bz, under the rows' lowest bus."""
+    # gate sensors, mirror images
+    wf, l, n = fingers(GM["xmbs"])
+    assert n == 1
+    x0 = X_VSS - 205 - 600 - row_width(n, l)
+    ys = Y_SNS - 165
+    y0 = ys - GAP - wf
+    y_join = y0 - 600
+    xd = min(abs(g_p[0]), abs(g_n[0]))
+    for sx in (-1, 1):
+        d.at(0, 0, sx)
+        xs, gs = d.mos(x0, y0, wf, l, n, "n", {0: (y_join - 160, y0)}, {0: (y0 - 130, ys + 330)})
+        xg = gs[0] + l // 2
+        assert xg - 245 > xd, "the stub lands on the gate line's run out"
+        d.strap(min(gs[0], xg - 135), max(gs[0] + l, xg + 135), ys, [xg], [xg])
+        d.stack(xg, Y_SNS, "m1", "m3")
+        d.wire("m3", xg, Y_SNS, xg, Y_CIN - 300, 300)
+        d.tap(X_VSS - 205, y0, X_VSS + 205, y0 + wf, "p")
+        d.wire("m1", xs[1], y0 + wf // 2, X_VSS, y0 + wf // 2, 260)
+        d.stack(X_VSS, y0 + wf // 2, "m1", "m4")
+        d.centred("via1", xs[0], y_join, 150)
+    d.at(0, 0)
+    x_bz = xs[0]
+    d.wire("m2", -x_bz, y_join, x_bz, y_join, 370)
+    d.stack(x_bz, y_join, "m2", "m3")
+    d.wire("m3", x_bz, y_join, x_bz, y_bz, 300)
+    d.stack(x_bz, y_bz, "m2", "m3")
+    # pull-up, aligned with the second pmos row
+    wf, l, n = fingers(GM["xmbi"])
+    assert (wf, l) == fingers(GM["xmpd"])[:2] and n % 2 == 0
+    yb = ntap - 1300 - wf
+    ys = yb + wf + GAP
+    x0 = rows_x1 + 2585         # 1.6 um past the vbp tie
+    cols = {c: (yb + wf, ntap) if c % 2 == 0 else (y_bz - 160, yb) for c in range(n + 1)}
+    xs, gs = d.mos(x0, yb, wf, l, n, "p", cols, {i: (yb - 130, ys + 330) for i in range(n)})
+    picks = xs[1::2]
+    yc = d.strap(gs[0], gs[-1] + l, ys, picks, picks)
+    d.wire("m2", rows_x1 + 1000, yc, picks[-1], yc, 370)
+    for xc in picks:
+        d.centred("via1", xc, yc, 150)
+        d.centred("via1", xc, y_bz, 150)
+    x1 = xs[-1] + 145
+    d.tap(x0 - 500, ntap - 205, x1 + 500, ntap + 205, "n")
+    d.wire("m1", X_VDD, ntap, x0, ntap, 290)
+    d.box("nwell", rows_x1 + 500, yb - 1000, x1 + 1000, ntap + 1000)
+    # clamp on vbm, with its own p-tap (LU.2)
+    wf, l, n = fingers(GM["xmbc"])
+    assert n == 1
+    ys = y_bz - 165
+    y0 = ys - GAP - wf
+    xs, gs = d.mos(X_MBC, y0, wf, l, n, "n", {1: (y_tap, y0)}, {0: (y0 - 130, ys + 330)})
+    d.strap(gs[0], xs[1] + 250, ys, [xs[1]], [xs[1]])
+    d.centred("via1", xs[1], y_bz, 150)
+    d.wire("m2", xs[1], y_bz, picks[-1], y_bz, 370)
+    ym = y0 + wf // 2
+    d.stack(x_vbm, ym, "m1", "m3")
+    d.wire("m1", x_vbm, ym, xs[0], ym, 320)
+    xt = xs[-1] + 145 + 700
+    d.tap(xt - 205, y0, xt + 205, y0 + wf, "p")
+    d.wire("m1", xt, y0 + 200, xt, y_tap, 290)
 
 
 # ---------------------------------------------------------------------------
@@ -1296,11 +1415,13 @@ def draw():
         d.wire("m2", sx * x1, buses["a"]["b"], sx * X_RG, buses["a"]["b"], 370)
     y_tap = replica(d, buses["b"]["c"], buses["b"]["b"])
     rf_caps(d, g_p, g_n, buses["a"]["b"])
+    bleed_enable(d, g_p, g_n, x1, ntap, buses["b"]["c"] - 600, y_tap, rows["vbm"][0])
     # long verticals down to the foot
     y_feed = y_tap - 1500
     foot = y_feed - 5500
     d.wire("m3", 0, vlob_top[1], 0, y_feed, 300)
     d.wire("m3", X_BL, y_vbl, X_BL, y_feed, 300)
+    d.wire("m3", rows["vbm"][0], rows["vbm"][1], rows["vbm"][0], y_feed, 300)
     d.wire("m3", x0 - 1000, buses["b"]["b"], x0 - 1000, y_feed, 300)
     # drivers and their bias
     y_iref, y_vss, y_vdd = drvbias(d)
@@ -1315,7 +1436,7 @@ def draw():
         d.path("m4", [(sx * X_SS, y_vss), (sx * X_SS, Y_SJ), (sx * X_VSS, Y_SJ), (sx * X_VSS, y_feed)], 500)
         d.path("m4", [(sx * X_SD, y_vdd), (sx * X_SD, Y_DJ), (sx * X_VDD, Y_DJ), (sx * X_VDD, ntap)], 500)
     d.wire("m4", X_VDD, ntap, X_VDD, y_feed, 500)
-    decaps(d, foot, dict(vg=x0 - 1000, iref=X_IREF, y=y_feed))
+    decaps(d, foot, dict(vg=x0 - 1000, iref=X_IREF, vbm=rows["vbm"][0], y=y_feed))
     d.flush()
     return d, wells(wd, hd)
 

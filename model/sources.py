@@ -249,11 +249,16 @@ class Classifier:
         if ends & (set(OUTPUTS) | set(IF_NETS)):
             return "loads"
         # the tail, the replicas and their mirrors: on bias nets, the supplies,
-        # and the core's own nets or a bias block's other than the signal's
+        # and the core's own nets or a bias block's other than the signal's;
+        # a bias fet may sense the pair's gates, as the bleed enable does,
+        # since no signal current flows in its channel
         signal = set(PAIR_GATES) | set(PAIR_DRAINS)
+        checked = terminals
+        if kind in ("nfet", "pfet") and gate <= set(PAIR_GATES):
+            checked = ends
         bias = [where in BIAS_NETS or where in SUPPLIES or self.core_blocks.get(where[0]) in BIAS_BLOCKS
-                or (where[0] == "" and where not in signal) for where in terminals]
-        if all(bias) and not terminals <= set(SUPPLIES):
+                or (where[0] == "" and where not in signal) for where in checked]
+        if all(bias) and not checked <= set(SUPPLIES):
             return "tail"
         raise ModelError(f"cannot classify {path} ({model}) on nets {', '.join(nets)}: "
                          "no class of the noise budget takes it")

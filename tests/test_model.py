@@ -435,12 +435,13 @@ def core_devices(core, block):
         f"{core}15": (NFET, ["xdut.xcore.d_p", "lo_p", "0", "0"]),
         f"{core}16": (PFET, ["xdut.xcore.vbl", "xdut.xcore.vbl", "vdd", "vdd"]),
         f"{core}17": (RES, ["xdut.xcore.s_p", "xdut.xcore.tail", "0"]),
+        f"{core}18": (NFET, [block("xgm", "bz"), "xdut.xcore.g_p", "0", "0"]),
     }
 
 
 EXPECTED = {"1": "pair", "2": "pair", "3": "switch", "4": "switch", "5": "tail", "6": "bleeders",
             "7": "tail", "8": "gatebias", "9": "other", "10": "wells", "11": "wells", "12": "other", "13": "tail",
-            "14": "bleeders", "16": "tail", "17": "pair"}
+            "14": "bleeders", "16": "tail", "17": "pair", "18": "tail"}
 
 OUTSIDE = {
     "xdut.xifbuf.xrl_p": (RES, ["vdd", "xdut.out_p", "0"]),

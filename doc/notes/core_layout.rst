@@ -45,15 +45,21 @@ degeneration           each side's three 5.73/0.51 um resistors stacked under it
 tail rows              the 32 tail units with xmref (R), xmpm (P) and xmbm (M), 20/1
                        um in two fingers each, in three rows: 12 T, TTTT P R M TTTT,
                        12 T; the middle row flipped so that it shares the first
-                       row's vss tap and the third row's buses
+                       row's vss tap and the third row's buses; that row's strap
+                       cut either side of M, whose own piece is vbm
 pmos mirror            xmpd, xmps, xmpl in two rows of ABCCBA ABCCBA about one n-tap
 replica                xmrs over xrh, xmrg over xrdr, and xmrb, on one tap, with a
                        second tap up the outer side of xmrs
 RF MIMs, xrg           40 x 40 um either side of gm, bottom plate on the gate, which
                        arrives in m3 from the pair's gate lines at equal distances
                        from the axis
-decoupling             at the foot: xcvg, xcvbn and xcvl on one vss plate, xcvbl on
-                       a vdd plate beside them
+decoupling             at the foot: xcbm, xcvg, xcvbn and xcvl on one vss plate,
+                       xcvbl on a vdd plate beside them; xrbm straight across
+                       above them
+bleed enable           xmbsp and xmbsn as mirror images under the pair's ends, each
+                       gate on a stub of its line to the RF MIM; xmbi beyond the
+                       second pmos row in its n-well; xmbc beside the replica on
+                       vbm; bz in m3 and m2 between them
 well drive             under each LO MIM beside its well: xcout (13.3 um) and xcpad
                        on the p-well's plate, 1.2 um under the LO MIM's, fed
                        straight by the p-well bar; xrwa and xrwb running in to the

@@ -44,8 +44,8 @@ The files are listed in this table.
 
 | File | Block |
 |---|---|
-| ip/gm.sp | transconductor: 3.2 pF input coupling, 25 kohm gate bias, pair of 80/0.25 um with 34 ohm of degeneration a side on a 3.2 mA tail; pfet bleeders of 0.8 mA a side into the switch sources; replica stack giving vg and the switch-gate bias vlob |
-| ip/quad.sp | four switches of 96/0.15 um, one p-well per LO phase; 3.9 pF LO coupling and 34 kohm to vlob per side |
+| ip/gm.sp | transconductor: 3.2 pF input coupling, 25 kohm gate bias, pair of 80/0.25 um with 34 ohm of degeneration a side on a 3.2 mA tail; pfet bleeders of 0.8 mA a side into the switch sources, whose bias is held off until the pair's gates conduct; replica stack giving vg and the switch-gate bias vlob |
+| ip/quad.sp | four switches of 96/0.15 um, one p-well per LO phase; 3.9 pF LO coupling and 22 kohm to vlob per side |
 | ip/bulkdrv.sp | two inverters whose nfet and pfet gates are AC-coupled apart, the nfet biased from drvbias and the pfet self-biased from the output; the last parked high while en is low (en through a 43 ns filter), 0.36 pF to the well, 240 kohm well pull-down |
 | ip/drvbias.sp | the drivers' bias: a Widlar mirror of iref, whose current rises with temperature and with lower resistance, into a replica of the drivers' nfets |
 | ip/core.sp | gm, quad, both bulk drivers and their bias: the drawn cell |
@@ -197,6 +197,7 @@ doc/runs/, as listed in this table.
 | `make crossings` | each block's shortest bench at the five crossings | doc/runs/crossings.txt |
 | `make model-crossings` | the model at the five crossings | doc/runs/model_crossings.txt |
 | `make iip3check` | two-tone IIP3 of the whole mixer at the four corners against the model | doc/runs/iip3_twotone.txt |
+| `make powerup` | well forward voltage over supply ramps of 10 ns to 4 us, iref enables, a supply dip and a ramp under the running LO, at the corners and crossings | doc/runs/powerup.txt |
 | `make if2m` | a true 2 MHz IF against the zero-IF gain, schematic | doc/runs/if2m_tt.txt |
 | `make plots-design` | return loss, gain against LO level, well and LO waveforms at tt | doc/runs/gain_vs_lo_tt.txt and the plots |
 | `make plots` | the self-test transients at tt, driven by the sequencer | doc/plots/selftest_tt.png |
@@ -229,7 +230,7 @@ The LO pins accept a static common mode of 0.3 to 1.3 V at every supply,
 since the LO is AC-coupled to the switch gates. The common mode must be
 present from power-up and move no faster than 0.3 V/us: a step reaches
 the gates almost whole through the coupling caps and decays in about
-0.13 us. The LO is started and stopped by its amplitude.
+0.09 us. The LO is started and stopped by its amplitude.
 
 The self-test decks run selftest_seq itself, in Icarus through ngspice's
 d_cosim (build/seq/selftest_seq.vvp, from `make seqvvp`), with 2 ns edges

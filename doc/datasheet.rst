@@ -443,7 +443,8 @@ which is the reason for the design.
    level, bulk drive on and off, at tt, from ``make plots-design``
    (docgen/plot_gain_lo.py, the bulkgain deck swept as the bench
    gain_lo), core extracted. The figures are in doc/runs/gain_vs_lo_tt.txt.
-   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
+   Made on the design before the bled transconductor and the present bulk
+   drivers, and not rerun.
 
 The LO pin, a switch gate and its p-well over a few LO periods are shown in
 this figure.
@@ -453,7 +454,8 @@ this figure.
    lo_p, the gate of the lo_p switches and their p-well at 400 mVpp with
    the bulk drive on, at tt, from ``make plots-design``
    (docgen/plot_well.py, deck benches/well_lo.sp), core extracted.
-   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
+   Made on the design before the bled transconductor and the present bulk
+   drivers, and not rerun.
 
 The return loss of the RF port through the bench's L-section is shown in
 this figure. The L-section steps the source's voltage up into the nearly
@@ -465,7 +467,8 @@ reflected.
    Differential return loss at the RF port from .ac, LO static at its
    common mode, at tt, from ``make plots-design`` (docgen/plot_s11.py,
    deck benches/s11.sp), core extracted.
-   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
+   Made on the design before the bled transconductor and the present bulk
+   drivers, and not rerun.
 
 The model's noise figure and the gain of the model and of the transistors
 at each corner are shown in this figure.
@@ -504,11 +507,15 @@ not rerun at the crossings on this design. They are listed in this table.
      - ss, low passives, 1.62 V, 105 C
 
 The transistor rows at the crossings come from ``signoff sim
-benches/design.toml`` with each block's shortest bench. On this design
+benches/design.toml`` with each block's shortest bench. On the bled design
 headroom, ifbuf_twotone and envdet_block ran at all five crossings, and
 wellbias, gain, selftest and bulkgain at the crossing where each was worst
-before; stability and startup keep the landed core's figures
-(doc/runs/crossings.txt). The worst figures are listed in this table.
+before; stability keeps the landed core's figure (doc/runs/crossings.txt).
+The bleed enable and the 22 kohm LO gate resistors came after those runs.
+On them only ``make powerup`` ran at the crossings (doc/runs/powerup.txt),
+with the forward voltage as the bias comes up and the start-up bench. The
+worst figures are listed in this table; "bled" is the design before the
+bleed enable.
 
 .. list-table::
    :header-rows: 1
@@ -521,35 +528,39 @@ before; stability and startup keep the landed core's figures
    * - gain_lo600
      - 4.65 dB (5 limit)
      - ff, low passives, 1.62 V, 105 C
-     - this
-   * - pwell_forward
+     - bled
+   * - pwell_forward, running
      - 0.178 V
+     - ff, high passives, 1.98 V, -40 C
+     - bled
+   * - pwell_forward, bias coming up
+     - 0.279 V (10 ns ramp under the running LO)
      - ff, high passives, 1.98 V, -40 C
      - this
    * - headroom
      - 39.7 mV (50 limit)
      - ss, low passives, 1.62 V, 105 C
-     - this
+     - bled
    * - selftest_margin
      - 5.62 mV
      - ss, low passives, 1.62 V, -40 C
-     - this
+     - bled
    * - well_swing
      - 53.3 mV
      - ss, low passives, 1.62 V, -40 C
-     - this
+     - bled
    * - ifbuf_sink_twotone
      - 0.380 V
      - ss, low passives, 1.62 V, -40 C
-     - this
+     - bled
    * - stability
      - 63.8 deg
      - ss, low passives, 1.62 V, -40 C
      - landed
    * - startup
-     - 829 ns
+     - 974 ns
      - ff, high passives, 1.62 V, 105 C
-     - landed
+     - this
 
 The two misses, gain at the low-passive hot crossing and the pair's
 headroom at the low-passive hot crossings, stand in the pending list with
@@ -666,7 +677,8 @@ The self-test as the sequencer runs it at tt is shown in this figure.
    (docgen/plot_selftest.py), selftest deck with selftest_seq in Icarus
    through ngspice's d_cosim, core extracted from its drawing and ifbuf,
    envdet and strongarm from their schematics.
-   Made on the design before the bled transconductor and the present bulk drivers, and not rerun.
+   Made on the design before the bled transconductor and the present bulk
+   drivers, and not rerun.
 
 5.4 Time-out and loss of stable
 -------------------------------
@@ -839,7 +851,7 @@ same axis. The
 IF buffer, the detector and the comparator are not drawn.
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's
-rules, matches its schematic in LVS, and holds 2,389 fF of extracted
+rules, matches its schematic in LVS, and holds 2,484 fF of extracted
 wiring (Drawn core layout, note, section 4). Every row of section 4 that
 includes the core runs on its extraction.
 
@@ -858,8 +870,9 @@ These are not measured, or not run, on this IP.
 - The LO port's return loss and input impedance.
 - ESD. The IP has no pads or protection.
 - An I/Q pair. The IP is one mixer, and the matching of two is not run.
-- The model at the crossings, and stability, startup and most of the
-  crossing runs, on this design (section 4.4).
+- The model at the crossings, and stability and most of the crossing
+  runs, on this design (section 4.4). Only the power-up record and the
+  start-up bench ran at the crossings on it.
 - A loop through the drivers' shared bias nb, which the loop-gain bench
   does not break (design review D7).
 - The IF buffer, detector and comparator as drawn. Their figures are from

@@ -180,19 +180,20 @@ resistor's own path.
 4 Checks
 ========
 
-``signoff run -j 2 signoff/core.toml`` on this drawing, with the ten
-resistors of section 6.4 at 0.51 um, ends SIGNOFF PASS, with the results
-of this table.
+``signoff run signoff/core.toml`` on this drawing (.ci/run on a clean
+clone of commit cd323db), with the ten resistors of section 6.4 at
+0.51 um, ends SIGNOFF PASS, with the results of this table.
 
 ========  ==================================================================
 Check     Result
 ========  ==================================================================
 drc       no violation in the kit's KLayout deck or in Magic's rules
-lvs       Magic and netgen match the schematic's 124 devices and 12 ports
+lvs       Magic and netgen match the schematic's 128 devices and 12 ports
           (after parallel devices are merged, each xrpd string joined and
           shorted dummies dropped)
-pex       capacitance only, 2,389 fF of wiring (core.wiring_fF)
-spec      pwell_forward met at all four corners, worst 0.076 V at ss_cold
+pex       capacitance only, 2,484 fF of wiring (core.wiring_fF)
+spec      pwell_forward met at all four corners, worst 0.124 V at ff_hot,
+          with the supply ramp and the iref enable among its cases
 rebuilt   ip/wells.sp equals the script's fresh copy
 faults    pwell_taps_joined (both wells' tap bars drawn to the axis, where
           they meet) turns lvs from a match into a failure: the ports pw_p

@@ -156,8 +156,13 @@ running well alone peaks at 0.178 V (wellbias bench at that crossing,
 doc/runs/crossings.txt, before this fix). Slow ramps still leave the most:
 below about 1 V of supply neither the clamp nor the bleed is fully on.
 
-The start-up bench at the crossings settles by 607 to 974 ns, the last at
-ff with high passives, 1.62 V, 105 C, where the switch gates settle last
-(the same record). The model's noise figure at ss_hot is 14.27 dB against
-14.26 dB before (model bench at ss_hot, core extracted): the 22 kohm LO
-gate resistors and the sensors' load on the pair's gates cost 0.01 dB.
+The start-up bench settles by 646 to 956 ns at the corners, the last at
+ss_hot, and by 607 to 974 ns at the crossings, the last at ff with high
+passives, 1.62 V, 105 C; the switch gates settle last but for ss_hot,
+where det_n follows them by 4 ns. The
+model's noise figure at ss_hot is 14.27 dB against 14.26 dB before: the
+22 kohm LO gate resistors and the sensors' load on the pair's gates cost
+0.01 dB. The self-test keeps 6.38 mV of margin at ss_hot, and power at
+tt is 9.82 mW, 0.05 mW of it the enable's pull-up. The corner figures
+come from the signoff run of signoff/mixer.toml in .ci/run on a clean
+clone of commit cd323db, the crossings' from doc/runs/powerup.txt.

@@ -80,11 +80,9 @@ xmb_n d_n vbl vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4
 + ad=9.28 as=13.92 pd=65.16 ps=97.74
 
 * bleed bias, a 100 uA copy of iref into the bleed diode
-* Fed from iref alone, the bleeders came up within ns of the bias while
-* the pair's gates took 95 ns, lifted d_p and d_n to vdd, and the wells
-* lagged the sources' fall when the pair turned on. xmbm's gate now
-* follows iref through 56 kohm and 0.8 pF, and is held at vss until the
-* pair's gates conduct.
+* xmbm's gate is held at vss until the pair's gates conduct, then follows
+* iref through 56 kohm and 0.8 pF. Bleed with the pair off lifts d_p and
+* d_n toward vdd, and the wells lag their fall when the pair turns on.
 xmbm vbl vbm vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrbm iref vbm vss sky130_fd_pr__res_high_po w=0.35 l=56
@@ -94,8 +92,8 @@ xcbm vbm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * bz is pulled up by a quarter copy of the pmos mirror and down by the
 * pair's gates through xmbsp and xmbsn; while it is high, xmbc holds vbm.
 * The pull-up comes from vbp, whose mirror conducts at a lower supply than
-* the bleed diode, so a slow supply ramp cannot bleed before the clamp
-* holds; a weaker pull-up let 600 ns ramps through at ss_cold.
+* the bleed diode, and is sized so that bz rises before any bleed in a
+* 600 ns supply ramp at ss_cold.
 xmbi bz vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmbsp bz g_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1

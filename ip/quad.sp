@@ -28,8 +28,8 @@ xm4 out_p lg_n d_n pw_n sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12
 * LO coupling, 3.9 pF a side, top plate first, bottom plate on the pin
 * It keeps the switches' gates from dividing the LO. 22 kohm to vlob:
 * 85 ns at tt, 0.15 dB of loss at the 10 MHz self-test LO. The gates start
-* from 0 V under an LO common mode that is already on the pins, and at
-* 31 kohm they took the start-up past 1 us at ss_hot.
+* from 0 V under an LO common mode that is already on the pins, and this
+* value keeps their settling inside the 1 us start-up at ss_hot.
 xclp lg_p lo_p sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xcln lg_n lo_n sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xrlp vlob lg_p vss sky130_fd_pr__res_high_po w=0.35 l=21

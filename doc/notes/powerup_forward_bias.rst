@@ -84,6 +84,9 @@ until the well junctions clamped.
    600 ns ramps, and the bleed lifted d_p to about 0.86 V before it held
    (0.23 to 0.24 V of forward voltage at ss_cold, schematic).
 
+The attempts ran on a one-case copy of the powerup bench that was not
+kept, except where a run of the committed benches is named.
+
 The corrected start-up bench, with the LO common mode static from before
 the ramp, starts the switch gates from 0 V under it. Through the former
 31 kohm to vlob they settle by 863 to 1095 ns (the drawing before the fix,

@@ -70,13 +70,13 @@ The blocks are listed in this table, one hand-written file each.
    * - File
      - Block
    * - ip/gm.sp
-     - Transconductor. 3.2 pF input coupling a side, 25 kohm gate bias,
-       pair of 80/0.25 um with 34 ohm of degeneration a side on a 3.2 mA
-       tail of 32 reference units, pfet bleeders of 64/0.5 um carrying
-       0.8 mA a side into d_p and d_n, whose bias is held off until the
-       pair's gates conduct and then follows iref through 56 kohm and
-       0.8 pF, and the replica stack that gives the pair's gate bias vg and
-       the switch-gate bias vlob.
+     - Transconductor. 3.2 pF input coupling a side with its top plate on
+       the gate, 25 kohm gate bias, pair of 80/0.25 um with 34 ohm of
+       degeneration a side on a 3.2 mA tail of 32 reference units, pfet
+       bleeders of 64/0.5 um carrying 0.8 mA a side into d_p and d_n, whose
+       bias is held off until the pair's gates conduct and then follows
+       iref through 56 kohm and 0.8 pF, and the replica stack that gives
+       the pair's gate bias vg and the switch-gate bias vlob.
    * - ip/quad.sp
      - Four switches of 96/0.15 um, one p-well for each LO phase. The LO
        is coupled by 3.9 pF a side, and each gate rests at vlob through
@@ -85,8 +85,7 @@ The blocks are listed in this table, one hand-written file each.
      - Bulk driver of one p-well. Two inverters whose nfet and pfet gates
        are AC-coupled apart, each nfet biased from nb and each pfet from its
        own output, the last parked high while en is low (en through a
-       43 ns filter), 0.36 pF into the well with a 15 fF MIM pad, and a
-       240 kohm well pull-down.
+       43 ns filter), 0.36 pF into the well, and a 240 kohm well pull-down.
    * - ip/drvbias.sp
      - The drivers' bias. A Widlar mirror of iref, whose current rises with
        temperature and at low resistance, into a replica of one driver
@@ -465,10 +464,9 @@ reflected.
 .. figure:: plots/s11_tt.png
 
    Differential return loss at the RF port from .ac, LO static at its
-   common mode, at tt, from ``make plots-design`` (docgen/plot_s11.py,
-   deck benches/s11.sp), core extracted.
-   Made on the design before the bled transconductor and the present bulk
-   drivers, and not rerun.
+   common mode, at tt, from ``make s11`` (docgen/plot_s11.py, deck
+   benches/s11.sp), core extracted: -4.20 dB at 2.44 GHz, -4.80 dB at
+   best near 2.61 GHz.
 
 The model's noise figure and the gain of the model and of the transistors
 at each corner are shown in this figure.
@@ -534,7 +532,7 @@ bleed enable.
      - ff, high passives, 1.98 V, -40 C
      - bled
    * - pwell_forward, bias coming up
-     - 0.279 V (10 ns ramp under the running LO)
+     - 0.280 V (10 ns ramp under the running LO)
      - ff, high passives, 1.98 V, -40 C
      - this
    * - headroom
@@ -558,7 +556,7 @@ bleed enable.
      - ss, low passives, 1.62 V, -40 C
      - landed
    * - startup
-     - 974 ns
+     - 972 ns
      - ff, high passives, 1.62 V, 105 C
      - this
 

@@ -70,8 +70,8 @@ The nine findings of the plan's review are listed in this table.
      - Coupled swing, source dip and RF current add up; at ff and 1.98 V
        with high passives the peak reaches 0.32 to 0.37 V.
      - blocks pwell_forward
-     - Half swing near 0.15 V at tt, a MIM pad so the coupling is a ratio of
-       MIMs, RF at -20 dBm in the bench.
+     - Half swing near 0.15 V at tt, set by xcout against the well net's own
+       capacitance, RF at -20 dBm in the bench.
      - wellbias cases 1 and 2 (400 and 600 mVpp with RF at -20 dBm at the
        LO frequency) at every corner: at most 0.153 V (ff_hot, 600 mVpp,
        extracted core), every mode included; the crossings in

@@ -884,24 +884,29 @@ def decaps(d, top, nets):
 
 
 def rf_caps(d, g_p, g_n, vg_bus):
-    """RF coupling MIMs, bottom plate on the gate, reached in m3 from the
-    pair's gate lines, and the gate bias resistors from the vg bus."""
+    """RF coupling MIMs, bottom plate on the RF pin and top plate on the
+    gate. The pair's gate line and the gate bias resistor each come up to m4
+    at a column west of the plate and run onto the top plate."""
     side = nm(GM["xcin"])
-    l = nm(GM["xrg"][1])
     y0 = Y_CIN - side
+    xj = X_CIN - 2000           # gate column, its m3 1.85 um off the capm (capm.11)
     # both gates drop at the same distance from the axis, then run out
-    # into the plate just under its top
+    # to the column just under the plate's top
     xd = min(abs(g_p[0]), abs(g_n[0]))
     for sx, (_, yg), name in ((-1, g_p, "rf_p"), (1, g_n, "rf_n")):
         d.at(0, 0)
         d.stack(sx * xd, yg, "m2", "m3")
-        d.path("m3", [(sx * xd, yg), (sx * xd, Y_CIN - 300), (sx * (X_CIN + 1000), Y_CIN - 300)], 300)
+        d.path("m3", [(sx * xd, yg), (sx * xd, Y_CIN - 300), (sx * xj, Y_CIN - 300)], 300)
         d.at(0, 0, sx)
-        d.mim(X_CIN, y0, side, side, "w")
-        d.label("m4", name, X_CIN + side // 2, y0 + side // 2)
+        d.mim(X_CIN, y0, side, side, "")
+        d.label("m3", name, X_CIN + side // 2, y0 - 250)
+        d.stack(xj, Y_CIN - 300, "m3", "m4")
+        d.wire("m4", xj, Y_CIN - 300, X_CIN + 1000, Y_CIN - 300, 300)
         low, high = d.res(X_RG, vg_bus + HC, GM["xrg"])
         d.centred("via1", X_RG, high, 150)
-        d.wire("m2", X_RG, high, X_CIN - 250, high, 370)
+        d.wire("m2", X_RG, high, xj, high, 370)
+        d.stack(xj, high, "m2", "m4")
+        d.wire("m4", xj, high, X_CIN + 1000, high, 300)
         d.centred("via1", X_RG, low, 150)
     d.at(0, 0)
 

@@ -50,9 +50,10 @@ tail rows              the 32 tail units with xmref (R), xmpm (P) and xmbm (M), 
 pmos mirror            xmpd, xmps, xmpl in two rows of ABCCBA ABCCBA about one n-tap
 replica                xmrs over xrh, xmrg over xrdr, and xmrb, on one tap, with a
                        second tap up the outer side of xmrs
-RF MIMs, xrg           40 x 40 um either side of gm, bottom plate on the gate, which
-                       arrives in m3 from the pair's gate lines at equal distances
-                       from the axis
+RF MIMs, xrg           40 x 40 um either side of gm, bottom plate on the RF pin,
+                       top plate on the gate; the gate arrives in m3 from the
+                       pair's gate lines at equal distances from the axis and
+                       rises to m4 2 um west of the plate, xrg's head beside it
 decoupling             at the foot: xcbm, xcvg, xcvbn and xcvl on one vss plate,
                        xcvbl on a vdd plate beside them; xrbm straight across
                        above them
@@ -60,8 +61,8 @@ bleed enable           xmbsp and xmbsn as mirror images under the pair's ends, e
                        gate on a stub of its line to the RF MIM; xmbi beyond the
                        second pmos row in its n-well; xmbc beside the replica on
                        vbm; bz in m3 and m2 between them
-well drive             under each LO MIM beside its well: xcout (13.3 um) and xcpad
-                       on the p-well's plate, 1.2 um under the LO MIM's, fed
+well drive             under each LO MIM beside its well: xcout (13.3 um) on the
+                       p-well's plate, 1.2 um under the LO MIM's, fed
                        straight by the p-well bar; xrwa and xrwb running in to the
                        source buses; xrpd's four segments of 64.25 um down outside
                        the RF MIM, joined head to head, pw in and vss out both at
@@ -176,6 +177,11 @@ driver gn2, gp2            6.1, 7.0     2.0 and 1.3 to o1
 The driver's gate nodes see their own stage's input; of an output they see
 only their own stage's, at most 0.9 fF (gp2 to o2), across the feedback
 resistor's own path.
+
+The RF MIMs have since been turned over, top plate on the gate. In the
+present drawing g_p carries 164 fF of wiring, 12 fF of it to vss and
+138 fF to rf_p, and rf_p carries the bottom plate's 27 fF to vss (netlist
+of ``signoff run signoff/core.toml --only drc,lvs,pex,rebuilt``).
 
 4 Checks
 ========

@@ -32,32 +32,32 @@ table.
      - Port to gates (dB)
      - Flicker corner (kHz)
    * - tt
-     - 12.17
+     - 12.13
      - 7.58
-     - -7.32
-     - 6.12
-     - 3647
+     - -7.37
+     - 6.18
+     - 3650
    * - ss_cold
-     - 11.08
+     - 11.04
      - 9.04
-     - -6.62
-     - 6.24
-     - 4366
+     - -8.17
+     - 6.29
+     - 4368
    * - ss_hot
-     - 14.26
+     - 14.22
      - 6.40
-     - -8.41
-     - 6.20
-     - 2928
+     - -8.28
+     - 6.25
+     - 2931
    * - ff_hot
-     - 13.33
-     - 5.72
-     - -7.20
-     - 6.01
-     - 2889
+     - 13.29
+     - 5.71
+     - -7.12
+     - 6.07
+     - 2893
 
 The row is met at tt, ss_cold and ff_hot, each with more than the 0.5 dB
-aimed to spare (0.67 dB at ff_hot), and missed by 0.26 dB at ss_hot. The
+aimed to spare (0.71 dB at ff_hot), and missed by 0.22 dB at ss_hot. The
 flicker corner (a stretch row of at most 200 kHz) is 2.9 to 4.4 MHz.
 
 2 Budget before and after
@@ -96,22 +96,22 @@ The split at ss_hot is listed in this table.
      - 0.239
      - 12.06
      - 0.174
-     - 4.65
+     - 4.60
    * - bleeders
      - --
      - --
      - 0.044
-     - 1.17
+     - 1.16
    * - switches, flicker
      - 0.558
      - 28.15
      - 0.511
-     - 13.62
+     - 13.50
    * - switches, white
      - 0.095
      - 4.81
      - 0.096
-     - 2.56
+     - 2.53
    * - wells and bulk drivers
      - 0.002
      - 0.09
@@ -120,8 +120,8 @@ The split at ss_hot is listed in this table.
    * - loads and followers
      - 0.081
      - 4.10
-     - 0.124
-     - 3.29
+     - 0.123
+     - 3.26
    * - gate bias, tail, other
      - 0.001
      - 0.03
@@ -130,7 +130,7 @@ The split at ss_hot is listed in this table.
    * - NF (dB)
      - 17.03
      -
-     - 14.26
+     - 14.22
      -
 
 The split at ff_hot is listed in this table.
@@ -146,7 +146,7 @@ The split at ff_hot is listed in this table.
    * - 50 ohm source
      - 0.020
      - 1.00
-     - 0.046
+     - 0.047
      - 1.00
    * - L-section loss
      - 0.005
@@ -156,23 +156,23 @@ The split at ff_hot is listed in this table.
    * - pair and degeneration
      - 0.222
      - 11.05
-     - 0.188
-     - 4.04
+     - 0.187
+     - 3.99
    * - bleeders
      - --
      - --
      - 0.044
-     - 0.95
+     - 0.94
    * - switches, flicker
      - 0.587
      - 29.25
-     - 0.494
-     - 10.65
+     - 0.495
+     - 10.54
    * - switches, white
      - 0.074
      - 3.71
      - 0.075
-     - 1.61
+     - 1.59
    * - wells and bulk drivers
      - 0.002
      - 0.10
@@ -182,7 +182,7 @@ The split at ff_hot is listed in this table.
      - 0.090
      - 4.50
      - 0.136
-     - 2.93
+     - 2.89
    * - gate bias, tail, other
      - 0.000
      - 0.02
@@ -191,13 +191,13 @@ The split at ff_hot is listed in this table.
    * - NF (dB)
      - 16.98
      -
-     - 13.33
+     - 13.29
      -
 
 The switches' flicker fell from 28 to 14 source units at ss_hot: the
 switches carry 0.8 mA a side against 0.5, but the step-up is 1.7 dB
 higher and the switches are 2.4 times as wide, so each unit of their
-offset costs less at the port. The pair's part fell from 12 to 4.7 units:
+offset costs less at the port. The pair's part fell from 12 to 4.6 units:
 3.2 times the current, its channel noise read through the degeneration,
 and the same step-up. The bleeders add 1.2 units, a quarter of the pair's
 part (review case C1 expected a third). The 50 ohm source's own share
@@ -208,8 +208,8 @@ table. Each is one run of the model bench at ss_hot on the schematic of
 the copy of the tree kept at that step; between rows the replicas, the
 loads and the drivers followed as the note on bleeding, degeneration and
 switch size tells. The rows marked earlier model ran before the model took
-its running-quad terms (Python model, note, cases C8 and C9). The last row
-is the drawing.
+its running-quad terms (Python model, note, cases C8 and C9). The last
+three rows are the drawing, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -238,13 +238,20 @@ is the drawing.
    * - the same, core drawn and extracted
      - 14.26
      - present
+   * - bleed enable, LO gate resistors 22 kohm (well forward bias at power-up, note)
+     - 14.27
+     - present
+   * - RF MIMs with their top plate on the gate
+     - 14.22
+     - present
 
 The intercept that each step left is in the note on bleeding,
 degeneration and switch size: bleeding alone cost 3.8 dB of two-tone IIP3
 at tt, the degeneration gave it back. The extraction cost 1.19 dB at
 ss_hot: the model's gain fell 0.65 dB (6.40 against 7.05 dB), the port's
 step-up 0.22 dB (about 50 fF of each gate's wiring is not to its RF
-pin), and the
+pin; with the RF MIMs' top plate on the gate, 25 fF of it moved onto the
+RF pin and the step-up rose 0.06 dB), and the
 switches' flicker share rose from 0.45 to 0.51 with the wiring on d_p and
 d_n (79 and 77 fF), which the running-quad transfer carries.
 
@@ -288,21 +295,21 @@ that the intercept needs on the model and on the transistors at ss_hot.
 4 Analysis
 ==========
 
-At ss_hot the noise factor is 26.7, of which 13.6 is the switches'
-flicker. Meeting 14 dB needs 25.1, and 13.5 dB needs 22.4: 1.6 and 4.3
+At ss_hot the noise factor is 26.4, of which 13.5 is the switches'
+flicker. Meeting 14 dB needs 25.1, and 13.5 dB needs 22.4: 1.3 and 4.0
 units off. A higher step-up scales down every part but the source's and
 the L-section's: 0.8 dB more would reach 13.5 dB, and attempts B and C
 show that it costs the intercept more than the model keeps above
--10 dBm at ss_hot (-8.41 dBm there; the transistors' two-tone run gives
--7.78 dBm). Halving the switches' flicker would reach
+-10 dBm at ss_hot (-8.28 dBm there; the transistors' two-tone run gave
+-7.78 dBm before the bleed enable). Halving the switches' flicker would reach
 13.0 dB; the flicker goes as the square of the switches' current over
 their gate area, so it needs the switches at 0.57 mA a side (bleed 0.65,
 which the intercept, bounded by the switches' current, does not allow) or
 twice their gate area (attempt A's width already costs the bulk step at
 tt, and a longer gate slows the crossings). NF less IIP3 at ss_hot is
-14.26 + 8.41 = 22.7 dB on the model (22.0 dB with the transistors'
+14.22 + 8.28 = 22.5 dB on the model (22.0 dB with the transistors'
 intercept), where it was 26.0 dB before, against
 the 24 dB that the two limits allow and the 22.5 dB that their margins
 allow; the step-up is not the knob that closes the rest, because it
-moves the intercept by more than it moves the noise. The row stays in the pending list at its best figure, 14.26 dB at
+moves the intercept by more than it moves the noise. The row stays in the pending list at its best figure, 14.22 dB at
 ss_hot, with the flicker corner, 2.9 MHz there.

@@ -107,9 +107,21 @@ schematic), past the 1 us limit at ss_cold and ss_hot.
 - LO gate resistors. xrlp and xrln fall from 31 to 22 kohm (85 ns on the
   3.9 pF couplings), which brings the start-up back under 1 us. The
   self-test LO at 10 MHz loses 0.15 dB at the gates.
+- RF coupling turned over. The sensors and the 22 kohm LO gate resistors
+  cost 0.01 dB of the model's noise figure at ss_hot (14.27 dB against
+  14.26 dB, extracted core). The RF MIMs had their bottom plate on the
+  gate, with about 25 fF of it to the substrate. With the top plate on the
+  gate, g_p carries 12 fF to vss where it carried 37 fF, and the model's
+  port-to-gate gain at ss_hot rises from 6.19 to 6.25 dB (one model run at
+  ss_hot on the extracted core, 14.22 dB of noise figure). The model's
+  IIP3 at ss_cold fell from -7.15 to -8.17 dBm (one model run of each
+  drawing there), almost all of it in the running quad's third-order
+  term, which the gates' capacitance does not enter; the transistors'
+  two-tone run was not made at ss_cold on either drawing.
 - Drawing. xrbm runs straight across the foot above the decoupling MIMs,
   xcbm sits on their vss plate, and xmbm's piece of the tail row's gate
-  strap is cut out onto vbm.
+  strap is cut out onto vbm. Each RF MIM's gate comes up to m4 2 um west
+  of the plate, with xrg's head beside it.
 
 5 Runs
 ======
@@ -127,45 +139,44 @@ The figures of the fixed drawing at the corners are listed in this table
      - ss_hot
      - ff_hot
    * - 20 ns supply ramp, iref with it
-     - 0.103 V
-     - 0.077 V
      - 0.104 V
-     - 0.121 V
+     - 0.078 V
+     - 0.105 V
+     - 0.122 V
    * - iref on over 100 ns, supply up
      - 0.002 V
      - 0.003 V
      - 0.001 V
      - 0.001 V
    * - 10 ns ramp, LO running at 600 mVpp
-     - 0.191 V
-     - 0.156 V
-     - 0.180 V
-     - 0.211 V
+     - 0.192 V
+     - 0.157 V
+     - 0.181 V
+     - 0.212 V
    * - 600 ns ramp
-     - 0.134 V
-     - 0.247 V
+     - 0.136 V
+     - 0.249 V
      - 0.066 V
      - 0.046 V
    * - 1 us ramp
-     - 0.158 V
-     - 0.176 V
-     - 0.165 V
+     - 0.159 V
+     - 0.178 V
+     - 0.167 V
      - 0.131 V
 
-At the five crossings of the same run the static cases reach 0.198 V (a
+At the five crossings of the same run the static cases reach 0.200 V (a
 600 ns ramp at ss with low passives, 1.62 V, -40 C), and the ramp under
-the running LO 0.279 V at ff with high passives, 1.98 V, -40 C, where the
+the running LO 0.280 V at ff with high passives, 1.98 V, -40 C, where the
 running well alone peaks at 0.178 V (wellbias bench at that crossing,
 doc/runs/crossings.txt, before this fix). Slow ramps still leave the most:
 below about 1 V of supply neither the clamp nor the bleed is fully on.
 
 The start-up bench settles by 646 to 956 ns at the corners, the last at
-ss_hot, and by 607 to 974 ns at the crossings, the last at ff with high
+ss_hot, and by 605 to 972 ns at the crossings, the last at ff with high
 passives, 1.62 V, 105 C; the switch gates settle last but for ss_hot,
-where det_n follows them by 4 ns. The
-model's noise figure at ss_hot is 14.27 dB against 14.26 dB before: the
-22 kohm LO gate resistors and the sensors' load on the pair's gates cost
-0.01 dB. The self-test keeps 6.38 mV of margin at ss_hot, and power at
-tt is 9.82 mW, 0.05 mW of it the enable's pull-up. The corner figures
+where det_n follows them by 4 ns. The model's noise figure at ss_hot is
+14.22 dB against 14.26 dB before the fix, and its IIP3 there -8.28 dBm
+against -8.41 dBm. The self-test keeps 6.38 mV of margin at ss_hot, and
+power at tt is 9.82 mW, 0.05 mW of it the enable's pull-up. The corner figures
 come from the signoff run of signoff/mixer.toml in .ci/run on a clean
 clone of commit cd323db, the crossings' from doc/runs/powerup.txt.

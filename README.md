@@ -109,13 +109,10 @@ docgen/results_table.py, as is the datasheet's table).
 | well_swing | mV | 65.53 | 80.2 | 80.2 | at least 50 | transistors, core extracted | met |
 <!-- results:end -->
 
-The noise figure misses its limit at ss_hot alone, by 0.27 dB, where the
+The noise figure misses its limit at ss_hot alone, by 0.22 dB, where the
 switches' flicker at the 2 MHz IF is half of the output noise; the budget
 before and after the bled transconductor and three recorded attempts are
-in doc/notes/noise_figure.rst. The bleed enable's gate sensors and the
-22 kohm LO gate resistors, which the start-up row needs once the LO
-common mode stands on its pins from power-up, cost 0.01 dB of it
-(doc/notes/powerup_forward_bias.rst). The bulk drivers use only the
+in doc/notes/noise_figure.rst. The bulk drivers use only the
 specification's devices, nfet_01v8 and pfet_01v8, held at every corner
 by their bias (doc/notes/bulkdrv_split_gate.rst, doc/notes/bulkdrv_bias.rst).
 
@@ -151,13 +148,13 @@ them. The worst figures are listed in this table; the misses stand in
 |---|---|---|---|
 | gain_lo600 (dB) | 4.65 (5 limit, 6 aimed) | ff, low passives, 1.62 V, 105 C | bled design, before the bleed enable |
 | pwell_forward (V), running | 0.178 | ff, high passives, 1.98 V, -40 C | bled design, before the bleed enable |
-| pwell_forward (V), bias coming up | 0.279 (10 ns ramp under the running LO) | ff, high passives, 1.98 V, -40 C | this design, `make powerup` |
+| pwell_forward (V), bias coming up | 0.280 (10 ns ramp under the running LO) | ff, high passives, 1.98 V, -40 C | this design, `make powerup` |
 | headroom (mV) | 39.7 (50 limit) | ss, low passives, 1.62 V, 105 C | bled design, before the bleed enable |
 | selftest_margin (mV) | 5.62 | ss, low passives, 1.62 V, -40 C | bled design, before the bleed enable |
 | well_swing (mV) | 53.3 | ss, low passives, 1.62 V, -40 C | bled design, before the bleed enable |
 | ifbuf_sink_twotone (V) | 0.380 | ss, low passives, 1.62 V, -40 C | bled design, before the bleed enable |
 | stability (deg) | 63.8 | ss, low passives, 1.62 V, -40 C | landed core |
-| startup (ns) | 974 | ff, high passives, 1.62 V, 105 C | this design, `make powerup` |
+| startup (ns) | 972 | ff, high passives, 1.62 V, 105 C | this design, `make powerup` |
 | model iip3 (dBm) | see doc/runs/model_crossings.txt | `make model-crossings` | landed core |
 
 selftest passes at the crossing that was rerun; selftest_lo_stuck and selftest_lost_tone were not rerun there.

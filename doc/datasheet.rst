@@ -509,8 +509,8 @@ benches/design.toml`` with each block's shortest bench. On the bled design
 headroom, ifbuf_twotone and envdet_block ran at all five crossings, and
 wellbias, gain, selftest and bulkgain at the crossing where each was worst
 before; stability keeps the landed core's figure (doc/runs/crossings.txt).
-The bleed enable and the 22 kohm LO gate resistors came after those runs.
-On them only ``make powerup`` ran at the crossings (doc/runs/powerup.txt),
+The bleed enable, the 22 kohm LO gate resistors and the RF MIMs with
+their top plates on the gates came after those runs. On them only ``make powerup`` ran at the crossings (doc/runs/powerup.txt),
 with the forward voltage as the bias comes up and the start-up bench. The
 worst figures are listed in this table; "bled" is the design before the
 bleed enable.
@@ -849,7 +849,7 @@ same axis. The
 IF buffer, the detector and the comparator are not drawn.
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's
-rules, matches its schematic in LVS, and holds 2,484 fF of extracted
+rules, matches its schematic in LVS, and holds 2,479 fF of extracted
 wiring (Drawn core layout, note, section 4). Every row of section 4 that
 includes the core runs on its extraction.
 

@@ -187,7 +187,7 @@ of ``signoff run signoff/core.toml --only drc,lvs,pex,rebuilt``).
 ========
 
 ``signoff run signoff/core.toml`` on this drawing (.ci/run on a clean
-clone of commit cd323db), with the ten resistors of section 6.4 at
+clone of commit cf62f03), with the ten resistors of section 6.4 at
 0.51 um, ends SIGNOFF PASS, with the results of this table.
 
 ========  ==================================================================
@@ -197,8 +197,8 @@ drc       no violation in the kit's KLayout deck or in Magic's rules
 lvs       Magic and netgen match the schematic's 128 devices and 12 ports
           (after parallel devices are merged, each xrpd string joined and
           shorted dummies dropped)
-pex       capacitance only, 2,484 fF of wiring (core.wiring_fF)
-spec      pwell_forward met at all four corners, worst 0.124 V at ff_hot,
+pex       capacitance only, 2,479 fF of wiring (core.wiring_fF)
+spec      pwell_forward met at all four corners, worst 0.125 V at ff_hot,
           with the supply ramp and the iref enable among its cases
 rebuilt   ip/wells.sp equals the script's fresh copy
 faults    pwell_taps_joined (both wells' tap bars drawn to the axis, where

@@ -171,12 +171,12 @@ running well alone peaks at 0.178 V (wellbias bench at that crossing,
 doc/runs/crossings.txt, before this fix). Slow ramps still leave the most:
 below about 1 V of supply neither the clamp nor the bleed is fully on.
 
-The start-up bench settles by 646 to 956 ns at the corners, the last at
+The start-up bench settles by 646 to 954 ns at the corners, the last at
 ss_hot, and by 605 to 972 ns at the crossings, the last at ff with high
 passives, 1.62 V, 105 C; the switch gates settle last but for ss_hot,
 where det_n follows them by 4 ns. The model's noise figure at ss_hot is
 14.22 dB against 14.26 dB before the fix, and its IIP3 there -8.28 dBm
-against -8.41 dBm. The self-test keeps 6.38 mV of margin at ss_hot, and
+against -8.41 dBm. The self-test keeps 6.58 mV of margin at ss_hot, and
 power at tt is 9.82 mW, 0.05 mW of it the enable's pull-up. The corner figures
 come from the signoff run of signoff/mixer.toml in .ci/run on a clean
-clone of commit cd323db, the crossings' from doc/runs/powerup.txt.
+clone of commit cf62f03, the crossings' from doc/runs/powerup.txt.

@@ -109,8 +109,8 @@ xmbd vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1
 xcvbl vbl vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * input coupling, 3.2 pF per side, top plate on the gate
-* The bottom plate's 30 fF or so to the substrate sits on the driven RF pin,
-* where the L-section takes it up; on the gate it cost 0.1 dB of gain.
+* The bottom plate's 25 fF to the substrate sits on the driven RF pin,
+* where the L-section takes it up; on the gate it cost 0.06 dB of step-up.
 xcin_p g_p rf_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcin_n g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

@@ -889,7 +889,7 @@ def rf_caps(d, g_p, g_n, vg_bus):
     at a column west of the plate and run onto the top plate."""
     side = nm(GM["xcin"])
     y0 = Y_CIN - side
-    xj = X_CIN - 2000           # gate column, its m3 1.85 um off the capm (capm.11)
+    xj = X_CIN - 2000           # gate column, its m3 pad 1.75 um off the capm (capm.11)
     # both gates drop at the same distance from the axis, then run out
     # to the column just under the plate's top
     xd = min(abs(g_p[0]), abs(g_n[0]))

@@ -115,7 +115,7 @@ schematic), past the 1 us limit at ss_cold and ss_hot.
   port-to-gate gain at ss_hot rises from 6.19 to 6.25 dB (one model run at
   ss_hot on the extracted core, 14.22 dB of noise figure). The model's
   IIP3 at ss_cold fell from -7.15 to -8.17 dBm (one model run of each
-  drawing there), almost all of it in the running quad's third-order
+  drawing there, core extracted), almost all of it in the running quad's third-order
   term, which the gates' capacitance does not enter; the transistors'
   two-tone run was not made at ss_cold on either drawing.
 - Drawing. xrbm runs straight across the foot above the decoupling MIMs,

@@ -361,7 +361,9 @@ fixture that every deck includes.
 The LO's common mode must be present from power-up and move no faster than
 0.3 V/us. A step of it reaches the switch gates almost whole through the
 coupling and decays in about 0.09 us, so the LO is started and stopped by
-its amplitude alone.
+its amplitude alone. Apply the LO's amplitude only once the supply is up
+and the bias has settled. Supply ramps of a few hundred nanoseconds under
+the running LO fail the forward-voltage limit at the slow cold corners.
 
 The start-up row and the power-up cases of the forward-voltage rows bring
 the bias up with a 20 ns supply ramp from rest, iref ramping with it, and

@@ -237,7 +237,10 @@ The LO pins accept a static common mode of 0.3 to 1.3 V at every supply,
 since the LO is AC-coupled to the switch gates. The common mode must be
 present from power-up and move no faster than 0.3 V/us: a step reaches
 the gates almost whole through the coupling caps and decays in about
-0.09 us. The LO is started and stopped by its amplitude.
+0.09 us. The LO is started and stopped by its amplitude. Apply the LO's
+amplitude only once the supply is up and the bias has settled. Supply
+ramps of a few hundred nanoseconds under the running LO fail the
+forward-voltage limit at the slow cold corners.
 
 The self-test decks run selftest_seq itself, in Icarus through ngspice's
 d_cosim (build/seq/selftest_seq.vvp, from `make seqvvp`), with 2 ns edges

@@ -171,6 +171,16 @@ running well alone peaks at 0.178 V (wellbias bench at that crossing,
 doc/runs/crossings.txt, before this fix). Slow ramps still leave the most:
 below about 1 V of supply neither the clamp nor the bleed is fully on.
 
+The powerup bench runs the LO's amplitude only under its 10 ns ramp. A
+600 ns ramp under the running LO at ss_cold reaches 0.333 V, over the
+specification's 0.3 V (a one-case copy of the powerup bench, LO at
+600 mVpp, 4 ps step, core extracted, not kept). In that run the bleeders
+lift d_p to 0.92 V at 565 ns, before the pair conducts, and when the pair
+pulls the drains down the wells lag them, so the LO's coupled swing adds
+to the slow-ramp peak at 605 ns. No circuit change is made for it.
+Section 3 of the datasheet requires the LO's amplitude to be applied only
+once the supply is up and the bias has settled.
+
 The start-up bench settles by 646 to 954 ns at the corners, the last at
 ss_hot, and by 605 to 972 ns at the crossings, the last at ff with high
 passives, 1.62 V, 105 C; the switch gates settle last but for ss_hot,
